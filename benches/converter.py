@@ -21,15 +21,18 @@ from lietherm.measure import average_current  # noqa: E402
 PERIOD = 10e-6
 CLOCK_DELAY = 5e-6
 CLOCKS = {"fine": 160, "fast": 40}
-RAMP = 20e-6
-STARTUP_ALLOWANCE = 160e-6
+RESET_TIME = 1e-6
+EN_TIME = 2e-6
+STARTUP_ALLOWANCE = 200e-6
+BUFFER_OHMS = 3.6e3
+SUPPLY_CLOCKS = 10
 TAIL_CLOCKS = 4
 LOGIC_CLOCKS = 18
 LOGIC_FIRST_CLOCK = 10
 RIPPLE_HZ = 237e3
 RIPPLE_VPP = 0.1
 LOGIC_OUTPUTS = ["en_analog", "rst_int", "chop"] + [f"dem{i}" for i in range(8, -1, -1)] + ["done"]
-TOP_PINS = ["clk", "en", "rst_int", "chop"] + [f"dem{i}" for i in range(9)]
+TOP_PINS = ["clk", "en_analog", "rst_int", "chop"] + [f"dem{i}" for i in range(9)]
 
 
 def setting(name):
@@ -51,74 +54,66 @@ def write_spiceinit(folder):
     shutil.copy(kit, folder / ".spiceinit")
 
 
-def deck(speed, ripple, folder, tag):
+def deck(speed, ripple, folder, tag, stop_clock=None):
     vdd = float(setting("SIGNOFF_VDD"))
     vddd = float(setting("SIGNOFF_VDDD"))
-    kit = Path(setting("PDK_ROOT")) / "ihp-sg13g2"
-    stop = RAMP + STARTUP_ALLOWANCE + (CLOCKS[speed] + TAIL_CLOCKS) * PERIOD
+    stop = stop_clock * PERIOD + CLOCK_DELAY if stop_clock else STARTUP_ALLOWANCE + (CLOCKS[speed] + TAIL_CLOCKS) * PERIOD
     lines = [
         f"* lietherm whole converter, {speed} conversion{', with supply ripple' if ripple else ''}",
         f".include {setting('SIGNOFF_HEADER')}",
         f".include {setting('SIGNOFF_NETLIST')}",
         f".include {ROOT}/build/xschem/lietherm_analog.spice",
-        f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         "* At -40 C the start-up stopped on a timestep too small in the reference's npn with the default gmin.",
         ".options klu gmin=3e-12",
         "",
-        "* supplies",
-        f"vsupply vdda_ramp 0 pwl(0 0 {RAMP} {vdd})",
+        "* supplies, settled from the start",
+        f"vsupply vdda_dc 0 {vdd}",
     ]
     if ripple:
         half = 0.5 / RIPPLE_HZ
         lines += [
             "* square ripple through 10 ohm",
-            f"vripple vdda_src vdda_ramp pulse({-RIPPLE_VPP / 2} {RIPPLE_VPP / 2} 0 10n 10n {half - 10e-9} {2 * half})",
+            f"vripple vdda_src vdda_dc pulse({-RIPPLE_VPP / 2} {RIPPLE_VPP / 2} 0 10n 10n {half - 10e-9} {2 * half})",
             "rsupply vdda_src vdda 10",
         ]
     else:
-        lines += ["vripple vdda_src vdda_ramp 0", "rsupply vdda_src vdda 10"]
+        lines += ["vripple vdda_src vdda_dc 0", "rsupply vdda_src vdda 10"]
     lines += [
-        f"vlogic vddd_src 0 pwl(0 0 {RAMP / 4} {vddd})",
+        f"vlogic vddd_src 0 {vddd}",
         "rlogic vddd_src vddd 1",
         "",
-        "* bench clock and controls",
+        "* bench clock and controls; the logic leaves reset and raises en after the operating point",
         f"vclock clk_src 0 pulse(0 {vddd} {CLOCK_DELAY} 2n 2n {PERIOD / 2 - 2e-9} {PERIOD})",
         "rclock clk_src clk 50",
-        f"ven en_src 0 pwl(0 0 {RAMP} 0 {RAMP + 20e-9} {vddd})",
+        f"ven en_src 0 pwl(0 0 {EN_TIME} 0 {EN_TIME + 2e-9} {vddd})",
         "ren en_src en 1k",
-        f"vrst rst_src 0 pwl(0 0 {RAMP} 0 {RAMP + 20e-9} {vddd})",
+        f"vrst rst_src 0 pwl(0 0 {RESET_TIME} 0 {RESET_TIME + 2e-9} {vddd})",
         "rrst rst_src rst_n 1k",
-        f"vstart start_src 0 pwl(0 0 {RAMP} 0 {RAMP + 20e-9} {vddd})",
+        f"vstart start_src 0 pwl(0 0 {EN_TIME} 0 {EN_TIME + 2e-9} {vddd})",
         "rstart start_src start 1k",
         f"vspeed speed_src 0 {vddd if speed == 'fast' else 0}",
         "rspeed speed_src speed 1k",
         "",
-        "* logic in Icarus, its outputs through standard-cell buffers",
+        "* logic in Icarus",
         "* One threshold: an unknown band would give the logic two clock edges per edge.",
         f".model to_logic adc_bridge in_low={vddd / 2:.4f} in_high={vddd / 2:.4f} rise_delay=100p fall_delay=100p",
-        f".model from_logic dac_bridge out_low=0 out_high={vddd} out_undef={vddd / 2} t_rise=1n t_fall=1n input_load=1e-15",
+        f".model from_logic dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n input_load=1e-15",
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic_image()}\"]",
-        "ainputs [clk rst_n en start speed ref_ok_b bit1_b bit0_b] [clk_d rst_n_d en_d start_d speed_d ref_ok_d bit1_d bit0_d] to_logic",
+        "ainputs [clk rst_n en start speed ref_ok bit1 bit0] [clk_d rst_n_d en_d start_d speed_d ref_ok_d bit1_d bit0_d] to_logic",
         "alogic [clk_d rst_n_d en_d start_d speed_d ref_ok_d bit1_d bit0_d] [" + " ".join(f"{n}_d" for n in LOGIC_OUTPUTS) + "] logic",
         "aoutputs [" + " ".join(f"{n}_d" for n in LOGIC_OUTPUTS) + "] [" + " ".join(f"{n}_q" for n in LOGIC_OUTPUTS) + "] from_logic",
-        "xclock_buffer clk_l clk vddd 0 sg13g2_buf_2",
-        "xen_buffer en_l en_analog_q vddd 0 sg13g2_buf_1",
-        "xrst_buffer rst_int_l rst_int_q vddd 0 sg13g2_buf_1",
-        "xchop_buffer chop_l chop_q vddd 0 sg13g2_buf_1",
+        f"* Each logic output reaches its shifter through the output resistance of a sg13g2_buf_1 ({BUFFER_OHMS:.0f} ohm).",
     ]
-    lines += [f"xdem{i}_buffer dem{i}_l dem{i}_q vddd 0 sg13g2_buf_1" for i in range(9)]
+    lines += [f"r{n}_out {n}_q {n}_l {BUFFER_OHMS:.0f}" for n in LOGIC_OUTPUTS if n != "done"]
     lines += [
-        "xbit0_buffer bit0_b bit0_l vddd 0 sg13g2_buf_1",
-        "xbit1_buffer bit1_b bit1_l vddd 0 sg13g2_buf_1",
-        "xref_ok_buffer ref_ok_b ref_ok_l vddd 0 sg13g2_buf_1",
         "",
         "* analog part of the macro",
-        "xdut vdda vddd 0 " + " ".join(f"{p}_l" for p in TOP_PINS) + " bit0_l bit1_l ref_ok_l lietherm_analog",
+        "xdut vdda vddd 0 clk " + " ".join(f"{p}_l" for p in TOP_PINS[1:]) + " bit0 bit1 ref_ok lietherm_analog",
         "",
     ]
     waves = "v(xdut.vbe0) v(xdut.vbe1) i(vsupply) i(vlogic)"
     lines += control(f"{waves} v(done_q)", f"tran 100n {stop} 0 250n", f"{folder}/wave_{tag}.txt {waves}",
-                     f"stop when v(done_q) > {vddd / 2}")
+                     None if stop_clock else f"stop when v(done_q) > {vddd / 2}")
     return "\n".join(lines) + "\n"
 
 
@@ -126,7 +121,7 @@ def control(saved, tran, wrdata, stop=None):
     """One-thread transient that saves only the given vectors and writes them out."""
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}"]
     lines += [stop] if stop else []
-    return lines + [tran, f"wrdata {wrdata}", "quit", ".endc", ".end"]
+    return lines + [tran, "rusage all", f"wrdata {wrdata}", "quit", ".endc", ".end"]
 
 
 def logic_deck(folder, pairs):
@@ -211,12 +206,26 @@ def finish_run(process, folder, tag):
         raise RuntimeError(f"run {tag}: the logic reported no finished conversion")
     data = np.loadtxt(folder / f"wave_{tag}.txt", skiprows=1, ndmin=2).T
     return {
+        "cost": run_cost(log, data[0][-1]),
         "code": int(done[0][0]),
         "pairs": pairs,
         "clock0": int(starts[0][1]) * 1e-9 - PERIOD,
         "seconds": usage.ru_utime + usage.ru_stime,
         "time": data[0], "vbe0": data[1], "vbe1": data[2], "ivdda": -data[3], "ivddd": -data[4],
     }
+
+
+def run_cost(log, stop):
+    """Accepted and rejected time points and Newton iterations a clock, from rusage."""
+    counts = {}
+    for key, pattern in (("accepted", "Accepted timepoints"), ("rejected", "Rejected timepoints"),
+                         ("iterations", "Transient iterations"), ("seconds", "Transient analysis time")):
+        found = re.findall(rf"^{pattern}\s*=\s*([0-9.eE+-]+)\s*$", log, re.M)
+        if not found:
+            raise RuntimeError(f"the run's log has no '{pattern}' line from rusage")
+        counts[key] = float(found[-1])
+    clocks = stop / PERIOD
+    return {key: value / clocks for key, value in counts.items()}
 
 
 def frontend_means(run, speed):
@@ -251,6 +260,7 @@ def convert(mode):
             report(f"code_{tag}", r["code"])
             report(f"reading_{tag}_c", readings[tag])
             report(f"cpu_{tag}_s", r["seconds"])
+            report(f"accepted_per_clock_{tag}", r["cost"]["accepted"])
         report("shift_c", readings["ripple"] - readings["clean"])
         return
 
@@ -265,12 +275,14 @@ def convert(mode):
     report("reading_frontend_c", reading_frontend)
     report("die_temp_c", temp)
     report("cpu_s", result["seconds"])
+    for key, value in result["cost"].items():
+        report(f"{key}_per_clock", value)
     if mode == "fine":
         report("error_c", reading - temp)
     elif mode == "fast":
         report("error_c", reading - reading_frontend)
     else:
-        start, end = result["clock0"] + PERIOD, result["clock0"] + CLOCKS[speed] * PERIOD
+        start, end = result["clock0"] + PERIOD, result["clock0"] + (1 + SUPPLY_CLOCKS) * PERIOD
         analog = average_current(result["time"], result["ivdda"], start, end)
         digital = average_current(result["time"], result["ivddd"], start, end)
         logic = logic_current(folder, result["pairs"])
