@@ -18,7 +18,8 @@ module lietherm_cosim (
 
     logic [20:0] code;
 
-    lietherm_logic logic_top (.*);
+    // Shorten the wait, since the benches start with vdda settled
+    lietherm_logic #(.WAIT_CLOCKS(8)) logic_top (.*);
 
     // Report each result and each conversion start for the bench script
     // Flush after each line because ngspice ends without flushing the simulator's output.

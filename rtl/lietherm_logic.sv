@@ -1,7 +1,9 @@
 // lietherm logic top
 `timescale 1ns/1ps
 
-module lietherm_logic (
+module lietherm_logic #(
+    parameter int WAIT_CLOCKS = 128
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        en,
@@ -19,7 +21,7 @@ module lietherm_logic (
 
     logic pair_valid, pair_first, pair_last, pair_speed;
 
-    lietherm_control control (
+    lietherm_control #(.WAIT_CLOCKS(WAIT_CLOCKS)) control (
         .clk, .rst_n, .en, .start, .speed, .ref_ok,
         .en_analog, .rst_int, .chop, .dem,
         .pair_valid, .pair_first, .pair_last, .pair_speed
