@@ -27,11 +27,16 @@ build/xschem/lietherm_analog.spice: xschem/lietherm_analog.sch $(wildcard xschem
 		-o $(CURDIR)/build/xschem lietherm_analog.sch
 	grep -q '^.subckt lietherm_analog ' $@
 
-rtl: build/rtl/lietherm_cosim.vvp
+rtl: build/rtl/lietherm_cosim.vvp build/rtl/lietherm_cosim_product.vvp
 
 build/rtl/lietherm_cosim.vvp: $(RTL) benches/lietherm_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+# The supply-ramp bench keeps the product's wait of 128 clocks
+build/rtl/lietherm_cosim_product.vvp: $(RTL) benches/lietherm_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -Plietherm_cosim.WAIT_CLOCKS=128 -o $@ $^
 
 logic: build/logic/lietherm_logic.spice
 

@@ -26,6 +26,8 @@ EN_TIME = 2e-6
 STARTUP_ALLOWANCE = 200e-6
 BUFFER_OHMS = 3.6e3
 SUPPLY_CLOCKS = 10
+SLOW_RAMP = 1e-3
+PRODUCT_WAIT_CLOCKS = 128
 TAIL_CLOCKS = 4
 LOGIC_CLOCKS = 18
 LOGIC_FIRST_CLOCK = 10
@@ -42,8 +44,8 @@ def setting(name):
     return value
 
 
-def logic_image():
-    image = ROOT / "build" / "rtl" / "lietherm_cosim.vvp"
+def logic_image(product_wait=False):
+    image = ROOT / "build" / "rtl" / ("lietherm_cosim_product.vvp" if product_wait else "lietherm_cosim.vvp")
     if not image.is_file():
         raise RuntimeError(f"{image} is missing: run make first")
     return image
@@ -54,10 +56,12 @@ def write_spiceinit(folder):
     shutil.copy(kit, folder / ".spiceinit")
 
 
-def deck(speed, ripple, folder, tag, stop_clock=None):
+def deck(speed, ripple, folder, tag, stop_clock=None, ramp=False):
     vdd = float(setting("SIGNOFF_VDD"))
     vddd = float(setting("SIGNOFF_VDDD"))
     stop = stop_clock * PERIOD + CLOCK_DELAY if stop_clock else STARTUP_ALLOWANCE + (CLOCKS[speed] + TAIL_CLOCKS) * PERIOD
+    if ramp:
+        stop += SLOW_RAMP + (PRODUCT_WAIT_CLOCKS - 8) * PERIOD
     lines = [
         f"* lietherm whole converter, {speed} conversion{', with supply ripple' if ripple else ''}",
         f".include {setting('SIGNOFF_HEADER')}",
@@ -66,8 +70,8 @@ def deck(speed, ripple, folder, tag, stop_clock=None):
         "* At -40 C the start-up stopped on a timestep too small in the reference's npn with the default gmin.",
         ".options klu gmin=3e-12",
         "",
-        "* supplies, settled from the start",
-        f"vsupply vdda_dc 0 {vdd}",
+        "* supplies, vdda settled from the start or on the slowest ramp allowed",
+        f"vsupply vdda_dc 0 pwl(0 0 {SLOW_RAMP} {vdd})" if ramp else f"vsupply vdda_dc 0 {vdd}",
     ]
     if ripple:
         half = 0.5 / RIPPLE_HZ
@@ -98,7 +102,7 @@ def deck(speed, ripple, folder, tag, stop_clock=None):
         "* One threshold: an unknown band would give the logic two clock edges per edge.",
         f".model to_logic adc_bridge in_low={vddd / 2:.4f} in_high={vddd / 2:.4f} rise_delay=100p fall_delay=100p",
         f".model from_logic dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n input_load=1e-15",
-        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic_image()}\"]",
+        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic_image(product_wait=ramp)}\"]",
         "ainputs [clk rst_n en start speed ref_ok bit1 bit0] [clk_d rst_n_d en_d start_d speed_d ref_ok_d bit1_d bit0_d] to_logic",
         "alogic [clk_d rst_n_d en_d start_d speed_d ref_ok_d bit1_d bit0_d] [" + " ".join(f"{n}_d" for n in LOGIC_OUTPUTS) + "] logic",
         "aoutputs [" + " ".join(f"{n}_d" for n in LOGIC_OUTPUTS) + "] [" + " ".join(f"{n}_q" for n in LOGIC_OUTPUTS) + "] from_logic",
@@ -111,7 +115,7 @@ def deck(speed, ripple, folder, tag, stop_clock=None):
         "xdut vdda vddd 0 clk " + " ".join(f"{p}_l" for p in TOP_PINS[1:]) + " bit0 bit1 ref_ok lietherm_analog",
         "",
     ]
-    waves = "v(xdut.vbe0) v(xdut.vbe1) i(vsupply) i(vlogic)"
+    waves = "v(xdut.vbe0) v(xdut.vbe1) i(vsupply) i(vlogic) v(vdda)"
     lines += control(f"{waves} v(done_q)", f"tran 100n {stop} 0 250n", f"{folder}/wave_{tag}.txt {waves}",
                      None if stop_clock else f"stop when v(done_q) > {vddd / 2}")
     return "\n".join(lines) + "\n"
@@ -182,9 +186,9 @@ def logic_current(folder, pairs):
     return average_current(time_, -current, start, CLOCK_DELAY + LOGIC_CLOCKS * PERIOD)
 
 
-def start_run(speed, ripple, folder, tag):
+def start_run(speed, ripple, folder, tag, ramp=False):
     path = folder / f"converter_{tag}.sp"
-    path.write_text(deck(speed, ripple, folder, tag))
+    path.write_text(deck(speed, ripple, folder, tag, ramp=ramp))
     log = open(folder / f"converter_{tag}.log", "w")
     print(f"converter: starting {tag} ({speed}) in {folder}", flush=True)
     return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
@@ -211,7 +215,7 @@ def finish_run(process, folder, tag):
         "pairs": pairs,
         "clock0": int(starts[0][1]) * 1e-9 - PERIOD,
         "seconds": usage.ru_utime + usage.ru_stime,
-        "time": data[0], "vbe0": data[1], "vbe1": data[2], "ivdda": -data[3], "ivddd": -data[4],
+        "time": data[0], "vbe0": data[1], "vbe1": data[2], "ivdda": -data[3], "ivddd": -data[4], "vdda": data[5],
     }
 
 
@@ -250,6 +254,7 @@ def convert(mode):
     constants = load_constants()
     temp = float(setting("SIGNOFF_TEMP"))
     speed = "fine" if mode in ("fine", "ripple") else "fast"
+    ramp = mode == "ramp"
     began = time.time()
 
     if mode == "ripple":
@@ -264,7 +269,7 @@ def convert(mode):
         report("shift_c", readings["ripple"] - readings["clean"])
         return
 
-    result = finish_run(start_run(speed, False, folder, mode), folder, mode)
+    result = finish_run(start_run(speed, False, folder, mode, ramp=ramp), folder, mode)
     reading = reading_from_code(result["code"], speed, constants)
     vbe0, dvbe = frontend_means(result, speed)
     reading_frontend = reading_from_vbe(vbe0, dvbe, constants)
@@ -281,6 +286,10 @@ def convert(mode):
         report("error_c", reading - temp)
     elif mode == "fast":
         report("error_c", reading - reading_frontend)
+    elif mode == "ramp":
+        report("clock0_us", result["clock0"] * 1e6)
+        report("vdda_at_clock0_v", float(np.interp(result["clock0"], result["time"], result["vdda"])))
+        report("error_c", reading - reading_frontend)
     else:
         start, end = result["clock0"] + PERIOD, result["clock0"] + (1 + SUPPLY_CLOCKS) * PERIOD
         analog = average_current(result["time"], result["ivdda"], start, end)
@@ -295,7 +304,7 @@ def convert(mode):
 
 def main():
     parser = argparse.ArgumentParser(description="lietherm whole-converter bench")
-    parser.add_argument("mode", choices=["fine", "fast", "ripple", "supply"])
+    parser.add_argument("mode", choices=["fine", "fast", "ripple", "supply", "ramp"])
     args = parser.parse_args()
     try:
         convert(args.mode)

@@ -1,7 +1,9 @@
 // lietherm logic in the converter benches
 `timescale 1ns/1ps
 
-module lietherm_cosim (
+module lietherm_cosim #(
+    parameter int WAIT_CLOCKS = 8
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
@@ -18,8 +20,8 @@ module lietherm_cosim (
 
     logic [20:0] code;
 
-    // Shorten the wait, since the benches start with vdda settled
-    lietherm_logic #(.WAIT_CLOCKS(8)) logic_top (.*);
+    // Shorten the wait, since most benches start with vdda settled
+    lietherm_logic #(.WAIT_CLOCKS(WAIT_CLOCKS)) logic_top (.*);
 
     // Report each result and each conversion start for the bench script
     // Flush after each line because ngspice ends without flushing the simulator's output.

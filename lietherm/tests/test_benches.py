@@ -58,7 +58,7 @@ class Finished:
 
 def test_finish_run_reads_code_and_fails_without_one(tmp_path, monkeypatch):
     monkeypatch.setattr(converter.os, "wait4", lambda pid, options: (pid, 0, type("u", (), {"ru_utime": 1.5, "ru_stime": 0.5})()))
-    (tmp_path / "wave_t.txt").write_text("time v(a) v(b) i(c) i(d)\n0 0.66 0.61 -1e-5 -1e-6\n1e-3 0.66 0.61 -1e-5 -1e-6\n")
+    (tmp_path / "wave_t.txt").write_text("time v(a) v(b) i(c) i(d) v(e)\n0 0.66 0.61 -1e-5 -1e-6 3.3\n1e-3 0.66 0.61 -1e-5 -1e-6 3.3\n")
     log = "lietherm: clock0 speed=1 time_ns=155001\nlietherm: bits=01 time_ns=165001\nlietherm: done code=7183 time_ns=575003\n"
     log += "Transient iterations = 4000\nAccepted timepoints = 1000\nRejected timepoints = 200\nTransient analysis time = 50.5\n"
     (tmp_path / "converter_t.log").write_text(log)
