@@ -203,6 +203,9 @@ def finish_run(process, folder, tag):
     if status != 0 or re.search(r"^\s*(Error|ERROR)\b", log, re.M) or "simulation(s) aborted" in log:
         tail = "\n".join(log.splitlines()[-20:])
         raise RuntimeError(f"ngspice run {tag} failed (exit {status}):\n{tail}")
+    # Fail a run whose operating point was not found, since its latches start undefined
+    if re.search(r"stepping failed|transient op", log, re.I):
+        raise RuntimeError(f"run {tag}: the operating point with en low did not converge")
     done = re.findall(r"lietherm: done code=(\d+) time_ns=(\d+)", log)
     pairs = re.findall(r"lietherm: bits=([01]{2}) time_ns=\d+", log)
     starts = re.findall(r"lietherm: clock0 speed=(\d) time_ns=(\d+)", log)

@@ -75,6 +75,9 @@ def test_finish_run_reads_code_and_fails_without_one(tmp_path, monkeypatch):
     (tmp_path / "converter_t.log").write_text(log.replace("Accepted timepoints", "Accepted points"))
     with pytest.raises(RuntimeError, match="rusage"):
         converter.finish_run(Finished(), tmp_path, "t")
+    (tmp_path / "converter_t.log").write_text("Warning: Dynamic gmin stepping failed\nNote: Transient op started\n" + log)
+    with pytest.raises(RuntimeError, match="operating point"):
+        converter.finish_run(Finished(), tmp_path, "t")
     (tmp_path / "converter_t.log").write_text(log + "tran simulation(s) aborted\n")
     with pytest.raises(RuntimeError, match="failed"):
         converter.finish_run(Finished(), tmp_path, "t")
