@@ -35,3 +35,45 @@ The architecture was reviewed before any circuit was drawn, by reviewers who had
      - minor
      - Cu = 350 fF (Cs = 1.75 pF), OTA1 at 16 uA to keep its settling, and a fine budget of 0.03 C thermal plus 0.01 C quantization.
      - Not built yet: model_noise, with the noise of each phase from .noise.
+
+Second review
+-------------
+
+After the first whole-converter runs, the changed parts of the plan were reviewed again against the measured run cost and the first circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A fast conversion at tt costs about 20 s a clock on one idle core (2,212 accepted time points a clock, 93 % of them within 200 ns of a clock edge, in bursts at each tap of the RC delay line), so no converter row can be judged in CI.
+     - serious
+     - Gap delays from current-starved stages with fast edges, at most three switching instants a half clock, at most 400 MOS, lean level shifters, and the converter decks drive the shifters from dac_bridge through a buffer's output resistance.
+     - The table of time points and seconds a clock in the run-time design note, and the bench CPU table in the README from CI's run.
+   * - The whole macro has no DC operating point with en low, because integrator2's set B top plate floats while both its switches are open and the latches have no defined state.
+     - serious
+     - While en is low, phase_gen closes every integrator switch, the comparator holds d low and every latch takes one state. The converter benches start from the operating point at the corner's supply with en low.
+     - The converter benches fail a run whose operating point needed a transient or failed its stepping, at every corner.
+   * - At the slow corner the logic's dem and chop reach the front end up to 2.4 ns after the clock edge, while p2e falls 1.8 ns after it, so a DEM step can move the sampled VBE by about 0.2 mV.
+     - serious
+     - Clocked shifters (level_sync) pass dem and chop only while retime is high, from the second switching instant, after the top plates have opened.
+     - dem_step, at tt and slow.
+   * - The settling row is met only with an ideal bias. With 0.707 uA from ptat_ref at the slow corner the deck gives 2.10 us against 2.0 us.
+     - serious
+     - settling, stability_int1 and stability_int2 take ptat_ref as transistors, and settling also frontend and phase_gen. integrator1 is mended for at least 10 % margin on the schematic.
+     - settling at tt, slow and fast with the real blocks.
+   * - ref_ok rises at 2.54 to 2.83 V, so on a 1 ms ramp the first conversion runs below 3.0 V and done marks its reading. A start pulse given during the wait, or with en in the same clock, is dropped, and a conversion aborted by ref_ok uses up its request.
+     - serious
+     - The control waits 128 clocks after ref_ok, which outlasts the slowest ramp allowed (1 ms). A start request is remembered through the wait, cleared by rst_n and the fall of the synchronized en, and set again when ref_ok aborts a conversion while en stays high.
+     - convert_ramp at tt, outside CI. The logic testbench runs each start, abort and wait sequence.
+   * - A phase generator frozen while rst_int is high gives clock 0 no sampling phase, so clock 1 integrates a stale sample.
+     - minor
+     - phase_gen is held only while en is low and runs through the reset clock, in which rst_int only holds chop1 low.
+     - The converter benches' first clocks, and the logic testbench's DEM state at clock 0.
+   * - Two equally correct fast conversions differ by their quantization, 15 to 22 LSB rms, so a code match within 2 LSB says nothing about a looser tolerance.
+     - minor
+     - A looser tolerance is kept only where fine readings at 25 C agree within 0.05 C.
+     - The comparison in the run-time design note.
