@@ -87,37 +87,41 @@ C {lab_pin.sym} 1100 150 0 0 {name=l_xint2_rstb lab=rst_hb}
 C {lab_pin.sym} 1300 -150 0 1 {name=l_xint2_v2p lab=v2p}
 C {lab_pin.sym} 1300 -130 0 1 {name=l_xint2_v2n lab=v2n}
 C {comparator.sym} 1600 0 0 0 {name=xcmp}
-C {lab_pin.sym} 1500 -60 0 0 {name=l_xcmp_vdda lab=vdda}
-C {lab_pin.sym} 1500 -40 0 0 {name=l_xcmp_vss lab=vss}
-C {lab_pin.sym} 1500 -20 0 0 {name=l_xcmp_v1p lab=v1p}
-C {lab_pin.sym} 1500 0 0 0 {name=l_xcmp_v1n lab=v1n}
-C {lab_pin.sym} 1500 20 0 0 {name=l_xcmp_v2p lab=v2p}
-C {lab_pin.sym} 1500 40 0 0 {name=l_xcmp_v2n lab=v2n}
-C {lab_pin.sym} 1500 60 0 0 {name=l_xcmp_strobe lab=strobe}
-C {lab_pin.sym} 1700 -60 0 1 {name=l_xcmp_d lab=d}
-C {lab_pin.sym} 1700 -40 0 1 {name=l_xcmp_db lab=db}
+C {lab_pin.sym} 1500 -70 0 0 {name=l_xcmp_vdda lab=vdda}
+C {lab_pin.sym} 1500 -50 0 0 {name=l_xcmp_vss lab=vss}
+C {lab_pin.sym} 1500 -30 0 0 {name=l_xcmp_en lab=en_h}
+C {lab_pin.sym} 1500 -10 0 0 {name=l_xcmp_v1p lab=v1p}
+C {lab_pin.sym} 1500 10 0 0 {name=l_xcmp_v1n lab=v1n}
+C {lab_pin.sym} 1500 30 0 0 {name=l_xcmp_v2p lab=v2p}
+C {lab_pin.sym} 1500 50 0 0 {name=l_xcmp_v2n lab=v2n}
+C {lab_pin.sym} 1500 70 0 0 {name=l_xcmp_strobe lab=strobe}
+C {lab_pin.sym} 1700 -70 0 1 {name=l_xcmp_d lab=d}
+C {lab_pin.sym} 1700 -50 0 1 {name=l_xcmp_db lab=db}
 C {phase_gen.sym} 1200 600 0 0 {name=xpg}
-C {lab_pin.sym} 1100 460 0 0 {name=l_xpg_vdda lab=vdda}
-C {lab_pin.sym} 1100 480 0 0 {name=l_xpg_vss lab=vss}
-C {lab_pin.sym} 1100 500 0 0 {name=l_xpg_clk lab=clk_h}
-C {lab_pin.sym} 1100 520 0 0 {name=l_xpg_rst lab=rst_h}
-C {lab_pin.sym} 1100 540 0 0 {name=l_xpg_d lab=d}
-C {lab_pin.sym} 1100 560 0 0 {name=l_xpg_db lab=db}
-C {lab_pin.sym} 1300 460 0 1 {name=l_xpg_p1 lab=p1}
-C {lab_pin.sym} 1300 480 0 1 {name=l_xpg_p1b lab=p1b}
-C {lab_pin.sym} 1300 500 0 1 {name=l_xpg_p2 lab=p2}
-C {lab_pin.sym} 1300 520 0 1 {name=l_xpg_p2b lab=p2b}
-C {lab_pin.sym} 1300 540 0 1 {name=l_xpg_p1e lab=p1e}
-C {lab_pin.sym} 1300 560 0 1 {name=l_xpg_p2e lab=p2e}
-C {lab_pin.sym} 1300 580 0 1 {name=l_xpg_strobe lab=strobe}
-C {lab_pin.sym} 1300 600 0 1 {name=l_xpg_fb1 lab=fb1}
-C {lab_pin.sym} 1300 620 0 1 {name=l_xpg_nfb1 lab=nfb1}
-C {lab_pin.sym} 1300 640 0 1 {name=l_xpg_fb2 lab=fb2}
-C {lab_pin.sym} 1300 660 0 1 {name=l_xpg_nfb2 lab=nfb2}
-C {lab_pin.sym} 1300 680 0 1 {name=l_xpg_chop1 lab=chop1}
-C {lab_pin.sym} 1300 700 0 1 {name=l_xpg_chop1b lab=chop1b}
-C {lab_pin.sym} 1300 720 0 1 {name=l_xpg_bit0 lab=bit0_h}
-C {lab_pin.sym} 1300 740 0 1 {name=l_xpg_bit1 lab=bit1_h}
+C {lab_pin.sym} 1100 450 0 0 {name=l_xpg_vdda lab=vdda}
+C {lab_pin.sym} 1100 470 0 0 {name=l_xpg_vss lab=vss}
+C {lab_pin.sym} 1100 490 0 0 {name=l_xpg_vbp lab=vbp}
+C {lab_pin.sym} 1100 510 0 0 {name=l_xpg_en lab=en_h}
+C {lab_pin.sym} 1100 530 0 0 {name=l_xpg_clk lab=clk_h}
+C {lab_pin.sym} 1100 550 0 0 {name=l_xpg_rst lab=rst_h}
+C {lab_pin.sym} 1100 570 0 0 {name=l_xpg_d lab=d}
+C {lab_pin.sym} 1100 590 0 0 {name=l_xpg_db lab=db}
+C {lab_pin.sym} 1300 450 0 1 {name=l_xpg_p1 lab=p1}
+C {lab_pin.sym} 1300 470 0 1 {name=l_xpg_p1b lab=p1b}
+C {lab_pin.sym} 1300 490 0 1 {name=l_xpg_p2 lab=p2}
+C {lab_pin.sym} 1300 510 0 1 {name=l_xpg_p2b lab=p2b}
+C {lab_pin.sym} 1300 530 0 1 {name=l_xpg_p1e lab=p1e}
+C {lab_pin.sym} 1300 550 0 1 {name=l_xpg_p2e lab=p2e}
+C {lab_pin.sym} 1300 570 0 1 {name=l_xpg_strobe lab=strobe}
+C {lab_pin.sym} 1300 590 0 1 {name=l_xpg_fb1 lab=fb1}
+C {lab_pin.sym} 1300 610 0 1 {name=l_xpg_nfb1 lab=nfb1}
+C {lab_pin.sym} 1300 630 0 1 {name=l_xpg_fb2 lab=fb2}
+C {lab_pin.sym} 1300 650 0 1 {name=l_xpg_nfb2 lab=nfb2}
+C {lab_pin.sym} 1300 670 0 1 {name=l_xpg_chop1 lab=chop1}
+C {lab_pin.sym} 1300 690 0 1 {name=l_xpg_chop1b lab=chop1b}
+C {lab_pin.sym} 1300 710 0 1 {name=l_xpg_retime lab=retime}
+C {lab_pin.sym} 1300 730 0 1 {name=l_xpg_bit0 lab=bit0_h}
+C {lab_pin.sym} 1300 750 0 1 {name=l_xpg_bit1 lab=bit1_h}
 C {level_up.sym} 0 600 0 0 {name=xup_clk}
 C {lab_pin.sym} -100 570 0 0 {name=l_xup_clk_vddd lab=vddd}
 C {lab_pin.sym} -100 590 0 0 {name=l_xup_clk_vdda lab=vdda}
@@ -139,76 +143,86 @@ C {lab_pin.sym} -100 850 0 0 {name=l_xup_rst_int_vss lab=vss}
 C {lab_pin.sym} -100 870 0 0 {name=l_xup_rst_int_in lab=rst_int}
 C {lab_pin.sym} 100 810 0 1 {name=l_xup_rst_int_out lab=rst_h}
 C {lab_pin.sym} 100 830 0 1 {name=l_xup_rst_int_outb lab=rst_hb}
-C {level_up.sym} 0 960 0 0 {name=xup_chop}
-C {lab_pin.sym} -100 930 0 0 {name=l_xup_chop_vddd lab=vddd}
-C {lab_pin.sym} -100 950 0 0 {name=l_xup_chop_vdda lab=vdda}
-C {lab_pin.sym} -100 970 0 0 {name=l_xup_chop_vss lab=vss}
-C {lab_pin.sym} -100 990 0 0 {name=l_xup_chop_in lab=chop}
-C {lab_pin.sym} 100 930 0 1 {name=l_xup_chop_out lab=chop_h}
-C {lab_pin.sym} 100 950 0 1 {name=l_xup_chop_outb lab=chop_hb}
-C {level_up.sym} 0 1080 0 0 {name=xup_dem0}
-C {lab_pin.sym} -100 1050 0 0 {name=l_xup_dem0_vddd lab=vddd}
-C {lab_pin.sym} -100 1070 0 0 {name=l_xup_dem0_vdda lab=vdda}
-C {lab_pin.sym} -100 1090 0 0 {name=l_xup_dem0_vss lab=vss}
-C {lab_pin.sym} -100 1110 0 0 {name=l_xup_dem0_in lab=dem0}
-C {lab_pin.sym} 100 1050 0 1 {name=l_xup_dem0_out lab=dem_h0}
-C {lab_pin.sym} 100 1070 0 1 {name=l_xup_dem0_outb lab=demb_h0}
-C {level_up.sym} 0 1200 0 0 {name=xup_dem1}
-C {lab_pin.sym} -100 1170 0 0 {name=l_xup_dem1_vddd lab=vddd}
-C {lab_pin.sym} -100 1190 0 0 {name=l_xup_dem1_vdda lab=vdda}
-C {lab_pin.sym} -100 1210 0 0 {name=l_xup_dem1_vss lab=vss}
-C {lab_pin.sym} -100 1230 0 0 {name=l_xup_dem1_in lab=dem1}
-C {lab_pin.sym} 100 1170 0 1 {name=l_xup_dem1_out lab=dem_h1}
-C {lab_pin.sym} 100 1190 0 1 {name=l_xup_dem1_outb lab=demb_h1}
-C {level_up.sym} 0 1320 0 0 {name=xup_dem2}
-C {lab_pin.sym} -100 1290 0 0 {name=l_xup_dem2_vddd lab=vddd}
-C {lab_pin.sym} -100 1310 0 0 {name=l_xup_dem2_vdda lab=vdda}
-C {lab_pin.sym} -100 1330 0 0 {name=l_xup_dem2_vss lab=vss}
-C {lab_pin.sym} -100 1350 0 0 {name=l_xup_dem2_in lab=dem2}
-C {lab_pin.sym} 100 1290 0 1 {name=l_xup_dem2_out lab=dem_h2}
-C {lab_pin.sym} 100 1310 0 1 {name=l_xup_dem2_outb lab=demb_h2}
-C {level_up.sym} 0 1440 0 0 {name=xup_dem3}
-C {lab_pin.sym} -100 1410 0 0 {name=l_xup_dem3_vddd lab=vddd}
-C {lab_pin.sym} -100 1430 0 0 {name=l_xup_dem3_vdda lab=vdda}
-C {lab_pin.sym} -100 1450 0 0 {name=l_xup_dem3_vss lab=vss}
-C {lab_pin.sym} -100 1470 0 0 {name=l_xup_dem3_in lab=dem3}
-C {lab_pin.sym} 100 1410 0 1 {name=l_xup_dem3_out lab=dem_h3}
-C {lab_pin.sym} 100 1430 0 1 {name=l_xup_dem3_outb lab=demb_h3}
-C {level_up.sym} 0 1560 0 0 {name=xup_dem4}
-C {lab_pin.sym} -100 1530 0 0 {name=l_xup_dem4_vddd lab=vddd}
-C {lab_pin.sym} -100 1550 0 0 {name=l_xup_dem4_vdda lab=vdda}
-C {lab_pin.sym} -100 1570 0 0 {name=l_xup_dem4_vss lab=vss}
-C {lab_pin.sym} -100 1590 0 0 {name=l_xup_dem4_in lab=dem4}
-C {lab_pin.sym} 100 1530 0 1 {name=l_xup_dem4_out lab=dem_h4}
-C {lab_pin.sym} 100 1550 0 1 {name=l_xup_dem4_outb lab=demb_h4}
-C {level_up.sym} 0 1680 0 0 {name=xup_dem5}
-C {lab_pin.sym} -100 1650 0 0 {name=l_xup_dem5_vddd lab=vddd}
-C {lab_pin.sym} -100 1670 0 0 {name=l_xup_dem5_vdda lab=vdda}
-C {lab_pin.sym} -100 1690 0 0 {name=l_xup_dem5_vss lab=vss}
-C {lab_pin.sym} -100 1710 0 0 {name=l_xup_dem5_in lab=dem5}
-C {lab_pin.sym} 100 1650 0 1 {name=l_xup_dem5_out lab=dem_h5}
-C {lab_pin.sym} 100 1670 0 1 {name=l_xup_dem5_outb lab=demb_h5}
-C {level_up.sym} 0 1800 0 0 {name=xup_dem6}
-C {lab_pin.sym} -100 1770 0 0 {name=l_xup_dem6_vddd lab=vddd}
-C {lab_pin.sym} -100 1790 0 0 {name=l_xup_dem6_vdda lab=vdda}
-C {lab_pin.sym} -100 1810 0 0 {name=l_xup_dem6_vss lab=vss}
-C {lab_pin.sym} -100 1830 0 0 {name=l_xup_dem6_in lab=dem6}
-C {lab_pin.sym} 100 1770 0 1 {name=l_xup_dem6_out lab=dem_h6}
-C {lab_pin.sym} 100 1790 0 1 {name=l_xup_dem6_outb lab=demb_h6}
-C {level_up.sym} 0 1920 0 0 {name=xup_dem7}
-C {lab_pin.sym} -100 1890 0 0 {name=l_xup_dem7_vddd lab=vddd}
-C {lab_pin.sym} -100 1910 0 0 {name=l_xup_dem7_vdda lab=vdda}
-C {lab_pin.sym} -100 1930 0 0 {name=l_xup_dem7_vss lab=vss}
-C {lab_pin.sym} -100 1950 0 0 {name=l_xup_dem7_in lab=dem7}
-C {lab_pin.sym} 100 1890 0 1 {name=l_xup_dem7_out lab=dem_h7}
-C {lab_pin.sym} 100 1910 0 1 {name=l_xup_dem7_outb lab=demb_h7}
-C {level_up.sym} 0 2040 0 0 {name=xup_dem8}
-C {lab_pin.sym} -100 2010 0 0 {name=l_xup_dem8_vddd lab=vddd}
-C {lab_pin.sym} -100 2030 0 0 {name=l_xup_dem8_vdda lab=vdda}
-C {lab_pin.sym} -100 2050 0 0 {name=l_xup_dem8_vss lab=vss}
-C {lab_pin.sym} -100 2070 0 0 {name=l_xup_dem8_in lab=dem8}
-C {lab_pin.sym} 100 2010 0 1 {name=l_xup_dem8_out lab=dem_h8}
-C {lab_pin.sym} 100 2030 0 1 {name=l_xup_dem8_outb lab=demb_h8}
+C {level_sync.sym} 0 960 0 0 {name=xup_chop}
+C {lab_pin.sym} -100 920 0 0 {name=l_xup_chop_vddd lab=vddd}
+C {lab_pin.sym} -100 940 0 0 {name=l_xup_chop_vdda lab=vdda}
+C {lab_pin.sym} -100 960 0 0 {name=l_xup_chop_vss lab=vss}
+C {lab_pin.sym} -100 980 0 0 {name=l_xup_chop_in lab=chop}
+C {lab_pin.sym} -100 1000 0 0 {name=l_xup_chop_retime lab=retime}
+C {lab_pin.sym} 100 920 0 1 {name=l_xup_chop_out lab=chop_h}
+C {lab_pin.sym} 100 940 0 1 {name=l_xup_chop_outb lab=chop_hb}
+C {level_sync.sym} 0 1080 0 0 {name=xup_dem0}
+C {lab_pin.sym} -100 1040 0 0 {name=l_xup_dem0_vddd lab=vddd}
+C {lab_pin.sym} -100 1060 0 0 {name=l_xup_dem0_vdda lab=vdda}
+C {lab_pin.sym} -100 1080 0 0 {name=l_xup_dem0_vss lab=vss}
+C {lab_pin.sym} -100 1100 0 0 {name=l_xup_dem0_in lab=dem0}
+C {lab_pin.sym} -100 1120 0 0 {name=l_xup_dem0_retime lab=retime}
+C {lab_pin.sym} 100 1040 0 1 {name=l_xup_dem0_out lab=dem_h0}
+C {lab_pin.sym} 100 1060 0 1 {name=l_xup_dem0_outb lab=demb_h0}
+C {level_sync.sym} 0 1200 0 0 {name=xup_dem1}
+C {lab_pin.sym} -100 1160 0 0 {name=l_xup_dem1_vddd lab=vddd}
+C {lab_pin.sym} -100 1180 0 0 {name=l_xup_dem1_vdda lab=vdda}
+C {lab_pin.sym} -100 1200 0 0 {name=l_xup_dem1_vss lab=vss}
+C {lab_pin.sym} -100 1220 0 0 {name=l_xup_dem1_in lab=dem1}
+C {lab_pin.sym} -100 1240 0 0 {name=l_xup_dem1_retime lab=retime}
+C {lab_pin.sym} 100 1160 0 1 {name=l_xup_dem1_out lab=dem_h1}
+C {lab_pin.sym} 100 1180 0 1 {name=l_xup_dem1_outb lab=demb_h1}
+C {level_sync.sym} 0 1320 0 0 {name=xup_dem2}
+C {lab_pin.sym} -100 1280 0 0 {name=l_xup_dem2_vddd lab=vddd}
+C {lab_pin.sym} -100 1300 0 0 {name=l_xup_dem2_vdda lab=vdda}
+C {lab_pin.sym} -100 1320 0 0 {name=l_xup_dem2_vss lab=vss}
+C {lab_pin.sym} -100 1340 0 0 {name=l_xup_dem2_in lab=dem2}
+C {lab_pin.sym} -100 1360 0 0 {name=l_xup_dem2_retime lab=retime}
+C {lab_pin.sym} 100 1280 0 1 {name=l_xup_dem2_out lab=dem_h2}
+C {lab_pin.sym} 100 1300 0 1 {name=l_xup_dem2_outb lab=demb_h2}
+C {level_sync.sym} 0 1440 0 0 {name=xup_dem3}
+C {lab_pin.sym} -100 1400 0 0 {name=l_xup_dem3_vddd lab=vddd}
+C {lab_pin.sym} -100 1420 0 0 {name=l_xup_dem3_vdda lab=vdda}
+C {lab_pin.sym} -100 1440 0 0 {name=l_xup_dem3_vss lab=vss}
+C {lab_pin.sym} -100 1460 0 0 {name=l_xup_dem3_in lab=dem3}
+C {lab_pin.sym} -100 1480 0 0 {name=l_xup_dem3_retime lab=retime}
+C {lab_pin.sym} 100 1400 0 1 {name=l_xup_dem3_out lab=dem_h3}
+C {lab_pin.sym} 100 1420 0 1 {name=l_xup_dem3_outb lab=demb_h3}
+C {level_sync.sym} 0 1560 0 0 {name=xup_dem4}
+C {lab_pin.sym} -100 1520 0 0 {name=l_xup_dem4_vddd lab=vddd}
+C {lab_pin.sym} -100 1540 0 0 {name=l_xup_dem4_vdda lab=vdda}
+C {lab_pin.sym} -100 1560 0 0 {name=l_xup_dem4_vss lab=vss}
+C {lab_pin.sym} -100 1580 0 0 {name=l_xup_dem4_in lab=dem4}
+C {lab_pin.sym} -100 1600 0 0 {name=l_xup_dem4_retime lab=retime}
+C {lab_pin.sym} 100 1520 0 1 {name=l_xup_dem4_out lab=dem_h4}
+C {lab_pin.sym} 100 1540 0 1 {name=l_xup_dem4_outb lab=demb_h4}
+C {level_sync.sym} 0 1680 0 0 {name=xup_dem5}
+C {lab_pin.sym} -100 1640 0 0 {name=l_xup_dem5_vddd lab=vddd}
+C {lab_pin.sym} -100 1660 0 0 {name=l_xup_dem5_vdda lab=vdda}
+C {lab_pin.sym} -100 1680 0 0 {name=l_xup_dem5_vss lab=vss}
+C {lab_pin.sym} -100 1700 0 0 {name=l_xup_dem5_in lab=dem5}
+C {lab_pin.sym} -100 1720 0 0 {name=l_xup_dem5_retime lab=retime}
+C {lab_pin.sym} 100 1640 0 1 {name=l_xup_dem5_out lab=dem_h5}
+C {lab_pin.sym} 100 1660 0 1 {name=l_xup_dem5_outb lab=demb_h5}
+C {level_sync.sym} 0 1800 0 0 {name=xup_dem6}
+C {lab_pin.sym} -100 1760 0 0 {name=l_xup_dem6_vddd lab=vddd}
+C {lab_pin.sym} -100 1780 0 0 {name=l_xup_dem6_vdda lab=vdda}
+C {lab_pin.sym} -100 1800 0 0 {name=l_xup_dem6_vss lab=vss}
+C {lab_pin.sym} -100 1820 0 0 {name=l_xup_dem6_in lab=dem6}
+C {lab_pin.sym} -100 1840 0 0 {name=l_xup_dem6_retime lab=retime}
+C {lab_pin.sym} 100 1760 0 1 {name=l_xup_dem6_out lab=dem_h6}
+C {lab_pin.sym} 100 1780 0 1 {name=l_xup_dem6_outb lab=demb_h6}
+C {level_sync.sym} 0 1920 0 0 {name=xup_dem7}
+C {lab_pin.sym} -100 1880 0 0 {name=l_xup_dem7_vddd lab=vddd}
+C {lab_pin.sym} -100 1900 0 0 {name=l_xup_dem7_vdda lab=vdda}
+C {lab_pin.sym} -100 1920 0 0 {name=l_xup_dem7_vss lab=vss}
+C {lab_pin.sym} -100 1940 0 0 {name=l_xup_dem7_in lab=dem7}
+C {lab_pin.sym} -100 1960 0 0 {name=l_xup_dem7_retime lab=retime}
+C {lab_pin.sym} 100 1880 0 1 {name=l_xup_dem7_out lab=dem_h7}
+C {lab_pin.sym} 100 1900 0 1 {name=l_xup_dem7_outb lab=demb_h7}
+C {level_sync.sym} 0 2040 0 0 {name=xup_dem8}
+C {lab_pin.sym} -100 2000 0 0 {name=l_xup_dem8_vddd lab=vddd}
+C {lab_pin.sym} -100 2020 0 0 {name=l_xup_dem8_vdda lab=vdda}
+C {lab_pin.sym} -100 2040 0 0 {name=l_xup_dem8_vss lab=vss}
+C {lab_pin.sym} -100 2060 0 0 {name=l_xup_dem8_in lab=dem8}
+C {lab_pin.sym} -100 2080 0 0 {name=l_xup_dem8_retime lab=retime}
+C {lab_pin.sym} 100 2000 0 1 {name=l_xup_dem8_out lab=dem_h8}
+C {lab_pin.sym} 100 2020 0 1 {name=l_xup_dem8_outb lab=demb_h8}
 C {level_down.sym} 1800 600 0 0 {name=xdown_bit0}
 C {lab_pin.sym} 1700 570 0 0 {name=l_xdown_bit0_vdda lab=vdda}
 C {lab_pin.sym} 1700 590 0 0 {name=l_xdown_bit0_vddd lab=vddd}
@@ -293,6 +307,9 @@ C {lab_pin.sym} 2200 230 0 0 {name=l_cw_chop1_m lab=vss}
 C {capa.sym} 2300 200 0 0 {name=Cw_chop1b value=10f}
 C {lab_pin.sym} 2300 170 0 0 {name=l_cw_chop1b_p lab=chop1b}
 C {lab_pin.sym} 2300 230 0 0 {name=l_cw_chop1b_m lab=vss}
+C {capa.sym} 2300 1200 0 0 {name=Cw_retime value=30f}
+C {lab_pin.sym} 2300 1170 0 0 {name=l_cw_retime_p lab=retime}
+C {lab_pin.sym} 2300 1230 0 0 {name=l_cw_retime_m lab=vss}
 C {capa.sym} 2400 200 0 0 {name=Cw_rst_h value=20f}
 C {lab_pin.sym} 2400 170 0 0 {name=l_cw_rst_h_p lab=rst_h}
 C {lab_pin.sym} 2400 230 0 0 {name=l_cw_rst_h_m lab=vss}
