@@ -1,6 +1,6 @@
 * StrongARM comparator with SR latch
 
-.subckt comparator vdda vss v1p v1n v2p v2n strobe d db
+.subckt comparator vdda vss en v1p v1n v2p v2n strobe d db
 
 * tail switch, on while strobe is high
 xtail tail strobe vss vss sg13_hv_nmos w=2u l=0.45u
@@ -40,5 +40,10 @@ xkeepdn d db vss vss sg13_hv_nmos w=0.5u l=0.45u
 xkeepdp d db vdda vdda sg13_hv_pmos w=1u l=0.45u
 xkeepbn db d vss vss sg13_hv_nmos w=0.5u l=0.45u
 xkeepbp db d vdda vdda sg13_hv_pmos w=1u l=0.45u
+
+* clear d while en is low
+* The strobe is held low then, so set and clear are both off. This PMOS overpowers
+* the 0.5u keeper on db, and the latch settles at d = 0.
+xhold db en vdda vdda sg13_hv_pmos w=3u l=0.45u
 
 .ends comparator

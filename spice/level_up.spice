@@ -2,23 +2,25 @@
 
 .subckt level_up vddd vdda vss in out outb
 
-* complement at vddd, lv devices since the gates never see more than vddd
-xinvn inb in vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinvp inb in vddd vddd sg13_lv_pmos w=1u l=0.13u
+* pull outb low while in is high
+* 2u because the gate sees only vddd (1.08 V at the slow corner)
+xpullb outb in vss vss sg13_hv_nmos w=2u l=0.45u
 
-* hv pull-downs, wide because their gate drive is only vddd
-* (1.08 V at the slow corner, with Vt near 0.62 V cold)
-xpulln sety in vss vss sg13_hv_nmos w=3u l=0.45u
-xpullp setx inb vss vss sg13_hv_nmos w=3u l=0.45u
+* pull out low through in while in is low
+* Its gate sits at vddd, so it turns off by itself once in rises, and the logic's
+* buffer sinks the pull-up current on the other side. This saves the vddd inverter.
+xpull out vddd in vss sg13_hv_nmos w=3u l=0.45u
 
-* cross-coupled loads, long so the pull-downs win by four to one
-xloadx setx sety vdda vdda sg13_hv_pmos w=0.5u l=2u
-xloady sety setx vdda vdda sg13_hv_pmos w=0.5u l=2u
+* cross-coupled loads, weaker than the pull-downs at every corner
+xloadb outb out vdda vdda sg13_hv_pmos w=0.5u l=2u
+xload out outb vdda vdda sg13_hv_pmos w=1u l=1u
 
-* output inverters, sized for about 100 fF with edges of a few ns
-xoutn out sety vss vss sg13_hv_nmos w=0.5u l=0.45u
-xoutp out sety vdda vdda sg13_hv_pmos w=1u l=0.45u
-xoutbn outb setx vss vss sg13_hv_nmos w=0.5u l=0.45u
-xoutbp outb setx vdda vdda sg13_hv_pmos w=1u l=0.45u
+* keep out low while outb is high
+xkeep out outb vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* default outb high when vddd is absent
+* With vddd at 0 both pull-downs are off. This long PMOS (about 0.5 uA, drawn only
+* while in is high) then lifts outb, and the keeper takes out low.
+xdefault outb vddd vdda vdda sg13_hv_pmos w=0.3u l=20u
 
 .ends level_up

@@ -1,156 +1,151 @@
 * Phase generator
 
-.subckt phase_gen vdda vss clk rst d db p1 p1b p2 p2b p1e p2e strobe
-+ fb1 nfb1 fb2 nfb2 chop1 chop1b bit0 bit1
+.subckt phase_gen vdda vss vbp en clk rst d db p1 p1b p2 p2b p1e p2e strobe
++ fb1 nfb1 fb2 nfb2 chop1 chop1b retime bit0 bit1
 
-* clock input inverter, drives the first delay stage
-xclkn clkb clk vss vss sg13_hv_nmos w=0.5u l=0.45u
-xclkp clkb clk vdda vdda sg13_hv_pmos w=1u l=0.45u
+* clock complement
+xclkbn clkb clk vss vss sg13_hv_nmos w=1u l=0.45u
+xclkbp clkb clk vdda vdda sg13_hv_pmos w=2u l=0.45u
 
-* RC delay line
-* Each stage is an rppd resistor of about 200 kohm into a cap_cmim, read by
-* an inverter with 1 um channels to limit its crowbar current on the slow
-* ramp. The taps alternate in polarity, so the gap from tap1 to tap5 spans
-* two rising and two falling ramps and barely moves with the inverter
-* threshold.
+* strobe timers
+* sramp1 runs in the high half of clk and sramp2 in the low half. Each is reset at the
+* edge that starts its half, charged at about 1 uA from the reference bias, and ends
+* the strobe about 60 ns later. The feedback PMOS snaps the ramp to vdda once its
+* inverter switches, so done1b and done2b have edges of a few ns.
+* The switch sits above the source device, so that no charge stored between them is
+* dumped onto the ramp when it starts. The source devices are small, because their
+* gate charge kicks vbp at every switching instant.
+xsswitch1 stop1 clkb vdda vdda sg13_hv_pmos w=1u l=0.45u
+xsswitch2 stop2 clk vdda vdda sg13_hv_pmos w=1u l=0.45u
+xssource1 sramp1 vbp stop1 vdda sg13_hv_pmos w=0.5u l=2u
+xssource2 sramp2 vbp stop2 vdda sg13_hv_pmos w=0.5u l=2u
+xsreset1 sramp1 clkb sreset vss sg13_hv_nmos w=1u l=0.45u
+xsreset2 sramp2 clk sreset vss sg13_hv_nmos w=1u l=0.45u
+xsenable sreset en vss vss sg13_hv_nmos w=1u l=0.45u
+xscap1 sramp1 vss cap_cmim w=3.7u l=3.7u
+xscap2 sramp2 vss cap_cmim w=3.7u l=3.7u
+xsinv1n done1b sramp1 vss vss sg13_hv_nmos w=1u l=0.45u
+xsinv1p done1b sramp1 vdda vdda sg13_hv_pmos w=2u l=0.45u
+xsinv2n done2b sramp2 vss vss sg13_hv_nmos w=1u l=0.45u
+xsinv2p done2b sramp2 vdda vdda sg13_hv_pmos w=2u l=0.45u
+xssnap1 sramp1 done1b vdda vdda sg13_hv_pmos w=0.5u l=0.45u
+xssnap2 sramp2 done2b vdda vdda sg13_hv_pmos w=0.5u l=0.45u
 
-* tap1, about 30 ns after clk at tt, sets the lead of p1e and p2e
-xres0 clkb ramp0 vss rppd w=0.5u l=385u
-xcap0 ramp0 vss cap_cmim w=9.5u l=9.5u
-xtap1n tap1 ramp0 vss vss sg13_hv_nmos w=0.5u l=1u
-xtap1p tap1 ramp0 vdda vdda sg13_hv_pmos w=1.5u l=1u
-* tap2, about 70 ns, raises the strobe
-xres1 tap1 ramp1 vss rppd w=0.5u l=385u
-xcap1 ramp1 vss cap_cmim w=12u l=12u
-xtap2n tap2 ramp1 vss vss sg13_hv_nmos w=0.5u l=1u
-xtap2p tap2 ramp1 vdda vdda sg13_hv_pmos w=1.5u l=1u
-* tap3, about 110 ns, drops the strobe
-xres2 tap2 ramp2 vss rppd w=0.5u l=385u
-xcap2 ramp2 vss cap_cmim w=12u l=12u
-xtap3n tap3 ramp2 vss vss sg13_hv_nmos w=0.5u l=1u
-xtap3p tap3 ramp2 vdda vdda sg13_hv_pmos w=1.5u l=1u
-* tap4, about 145 ns, toggles chop1
-xres3 tap3 ramp3 vss rppd w=0.5u l=385u
-xcap3 ramp3 vss cap_cmim w=11u l=11u
-xtap4n tap4 ramp3 vss vss sg13_hv_nmos w=0.5u l=1u
-xtap4p tap4 ramp3 vdda vdda sg13_hv_pmos w=1.5u l=1u
-* tap5, about 180 ns, raises the next phase
-xres4 tap4 ramp4 vss rppd w=0.5u l=385u
-xcap4 ramp4 vss cap_cmim w=11u l=11u
-xtap5n tap5 ramp4 vss vss sg13_hv_nmos w=0.5u l=1u
-xtap5p tap5 ramp4 vdda vdda sg13_hv_pmos w=1.5u l=1u
+* hold both timers ended while en is low
+* The reference bias is off then, so these PMOS charge the ramps and the tail
+* device opens the resets, whatever the clock does.
+xshold1 sramp1 en vdda vdda sg13_hv_pmos w=0.5u l=0.45u
+xshold2 sramp2 en vdda vdda sg13_hv_pmos w=0.5u l=0.45u
 
-* complements of tap1 and tap5 for the p2 gates
-xtap1bn tap1b tap1 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xtap1bp tap1b tap1 vdda vdda sg13_hv_pmos w=1u l=0.45u
-xtap5bn tap5b tap5 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xtap5bp tap5b tap5 vdda vdda sg13_hv_pmos w=1u l=0.45u
+* gap timers
+* Each starts when its strobe timer ends and raises the next phase about 110 ns
+* later. The inverter that reads the ramp drives the phase complement itself.
+xgswitch1 gtop1 done1b vdda vdda sg13_hv_pmos w=1u l=0.45u
+xgswitch2 gtop2 done2b vdda vdda sg13_hv_pmos w=1u l=0.45u
+xgsource1 gramp1 vbp gtop1 vdda sg13_hv_pmos w=0.5u l=2u
+xgsource2 gramp2 vbp gtop2 vdda sg13_hv_pmos w=0.5u l=2u
+xgreset1 gramp1 done1b vss vss sg13_hv_nmos w=1u l=0.45u
+xgreset2 gramp2 done2b vss vss sg13_hv_nmos w=1u l=0.45u
+xgcap1 gramp1 vss cap_cmim w=4.3u l=4.3u
+xgcap2 gramp2 vss cap_cmim w=4.3u l=4.3u
+xginv1n p1b gramp1 vss vss sg13_hv_nmos w=2u l=0.45u
+xginv1p p1b gramp1 vdda vdda sg13_hv_pmos w=4u l=0.45u
+xginv2n p2b gramp2 vss vss sg13_hv_nmos w=2u l=0.45u
+xginv2p p2b gramp2 vdda vdda sg13_hv_pmos w=4u l=0.45u
+xgsnap1 gramp1 p1b vdda vdda sg13_hv_pmos w=1u l=0.45u
+xgsnap2 gramp2 p2b vdda vdda sg13_hv_pmos w=1u l=0.45u
 
-* p1e = clk and tap5
-xp1egn1 p1en clk p1es vss sg13_hv_nmos w=1u l=0.45u
-xp1egn2 p1es tap5 vss vss sg13_hv_nmos w=1u l=0.45u
-xp1egp1 p1en clk vdda vdda sg13_hv_pmos w=1u l=0.45u
-xp1egp2 p1en tap5 vdda vdda sg13_hv_pmos w=1u l=0.45u
+* hold both phases on while en is low (done1b and done2b are low then)
+xghold1 gramp1 en vdda vdda sg13_hv_pmos w=0.5u l=0.45u
+xghold2 gramp2 en vdda vdda sg13_hv_pmos w=0.5u l=0.45u
 
-* p1b = not (tap1 and tap5), driving its load straight from the NAND
-xp1gn1 p1b tap1 p1s vss sg13_hv_nmos w=2u l=0.45u
-xp1gn2 p1s tap5 vss vss sg13_hv_nmos w=2u l=0.45u
-xp1gp1 p1b tap1 vdda vdda sg13_hv_pmos w=3u l=0.45u
-xp1gp2 p1b tap5 vdda vdda sg13_hv_pmos w=3u l=0.45u
+* phases, 300 fF of switch gates each
+xp1n p1 p1b vss vss sg13_hv_nmos w=2u l=0.45u
+xp1p p1 p1b vdda vdda sg13_hv_pmos w=6u l=0.45u
+xp2n p2 p2b vss vss sg13_hv_nmos w=2u l=0.45u
+xp2p p2 p2b vdda vdda sg13_hv_pmos w=6u l=0.45u
 
-* p2e = clkb and tap5b
-xp2egn1 p2en clkb p2es vss sg13_hv_nmos w=1u l=0.45u
-xp2egn2 p2es tap5b vss vss sg13_hv_nmos w=1u l=0.45u
-xp2egp1 p2en clkb vdda vdda sg13_hv_pmos w=1u l=0.45u
-xp2egp2 p2en tap5b vdda vdda sg13_hv_pmos w=1u l=0.45u
+* early phases, p1e = clk and p1, p2e = clkb and p2, both high while en is low
+* They take the clock edge straight from clk and clkb, so they fall before p1 and p2
+* and before the DAC drivers.
+xp1en1 p1e en p1es vss sg13_hv_nmos w=3u l=0.45u
+xp1en2 p1es clkb vss vss sg13_hv_nmos w=3u l=0.45u
+xp1en3 p1es p1b vss vss sg13_hv_nmos w=3u l=0.45u
+xp1ep1 p1e en vdda vdda sg13_hv_pmos w=3u l=0.45u
+xp1ep2 p1em clkb vdda vdda sg13_hv_pmos w=6u l=0.45u
+xp1ep3 p1e p1b p1em vdda sg13_hv_pmos w=6u l=0.45u
+xp2en1 p2e en p2es vss sg13_hv_nmos w=3u l=0.45u
+xp2en2 p2es clk vss vss sg13_hv_nmos w=3u l=0.45u
+xp2en3 p2es p2b vss vss sg13_hv_nmos w=3u l=0.45u
+xp2ep1 p2e en vdda vdda sg13_hv_pmos w=3u l=0.45u
+xp2ep2 p2em clk vdda vdda sg13_hv_pmos w=6u l=0.45u
+xp2ep3 p2e p2b p2em vdda sg13_hv_pmos w=6u l=0.45u
 
-* p2b = not (tap1b and tap5b)
-xp2gn1 p2b tap1b p2s vss sg13_hv_nmos w=2u l=0.45u
-xp2gn2 p2s tap5b vss vss sg13_hv_nmos w=2u l=0.45u
-xp2gp1 p2b tap1b vdda vdda sg13_hv_pmos w=3u l=0.45u
-xp2gp2 p2b tap5b vdda vdda sg13_hv_pmos w=3u l=0.45u
+* half-clock windows, high from the end of the strobe to the next clock edge
+* retime lets the level_sync copies take the logic's dem and chop.
+xdone1n retime done1b vss vss sg13_hv_nmos w=1u l=0.45u
+xdone1p retime done1b vdda vdda sg13_hv_pmos w=2u l=0.45u
+xdone2n done2 done2b vss vss sg13_hv_nmos w=0.5u l=0.45u
+xdone2p done2 done2b vdda vdda sg13_hv_pmos w=1u l=0.45u
 
-* phase drivers, 300 fF of switch gates each with edges of a few ns
-xp1edn p1e p1en vss vss sg13_hv_nmos w=1u l=0.45u
-xp1edp p1e p1en vdda vdda sg13_hv_pmos w=3u l=0.45u
-xp1dn p1 p1b vss vss sg13_hv_nmos w=1u l=0.45u
-xp1dp p1 p1b vdda vdda sg13_hv_pmos w=3u l=0.45u
-xp2edn p2e p2en vss vss sg13_hv_nmos w=1u l=0.45u
-xp2edp p2e p2en vdda vdda sg13_hv_pmos w=3u l=0.45u
-xp2dn p2 p2b vss vss sg13_hv_nmos w=1u l=0.45u
-xp2dp p2 p2b vdda vdda sg13_hv_pmos w=3u l=0.45u
+* strobe, high from each clock edge to the end of its timer
+xstrn1 strobe retime vss vss sg13_hv_nmos w=1u l=0.45u
+xstrn2 strobe done2 vss vss sg13_hv_nmos w=1u l=0.45u
+xstrp1 strm retime vdda vdda sg13_hv_pmos w=2u l=0.45u
+xstrp2 strobe done2 strm vdda sg13_hv_pmos w=2u l=0.45u
 
-* strobe = tap2 xnor tap3, high from the tap2 edge to the tap3 edge
-xs23n1 s23 tap2 s23m vss sg13_hv_nmos w=0.5u l=0.45u
-xs23n2 s23m tap3 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xs23p1 s23 tap2 vdda vdda sg13_hv_pmos w=0.5u l=0.45u
-xs23p2 s23 tap3 vdda vdda sg13_hv_pmos w=0.5u l=0.45u
-xstrn1 strobe tap2 strm vss sg13_hv_nmos w=1u l=0.45u
-xstrn2 strobe tap3 strm vss sg13_hv_nmos w=1u l=0.45u
-xstrn3 strm s23 vss vss sg13_hv_nmos w=1u l=0.45u
-xstrp1 strp tap2 vdda vdda sg13_hv_pmos w=2u l=0.45u
-xstrp2 strobe tap3 strp vdda sg13_hv_pmos w=2u l=0.45u
-xstrp3 strobe s23 vdda vdda sg13_hv_pmos w=2u l=0.45u
-
-* chop1 = clk delayed to tap4, held low by rst
-xchopn1 chop1 tap4 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xchopn2 chop1 rst vss vss sg13_hv_nmos w=0.5u l=0.45u
-xchopp1 chopm tap4 vdda vdda sg13_hv_pmos w=2u l=0.45u
-xchopp2 chop1 rst chopm vdda sg13_hv_pmos w=2u l=0.45u
-xchopbn chop1b chop1 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xchopbp chop1b chop1 vdda vdda sg13_hv_pmos w=1.5u l=0.45u
-
-* DAC switch drivers, fb = phase and d as a NOR of the complements
-xfb1n1 fb1 p1b vss vss sg13_hv_nmos w=0.5u l=0.45u
-xfb1n2 fb1 db vss vss sg13_hv_nmos w=0.5u l=0.45u
-xfb1p1 fb1m p1b vdda vdda sg13_hv_pmos w=2u l=0.45u
+* DAC drivers, fb = window and d, nfb = not fb
+* nfb connects Cfb to its sampling level, so it may overlap the sampling phase.
+xfb1n1 fb1 done1b vss vss sg13_hv_nmos w=1u l=0.45u
+xfb1n2 fb1 db vss vss sg13_hv_nmos w=1u l=0.45u
+xfb1p1 fb1m done1b vdda vdda sg13_hv_pmos w=2u l=0.45u
 xfb1p2 fb1 db fb1m vdda sg13_hv_pmos w=2u l=0.45u
-xnfb1n1 nfb1 p1b vss vss sg13_hv_nmos w=0.5u l=0.45u
-xnfb1n2 nfb1 d vss vss sg13_hv_nmos w=0.5u l=0.45u
-xnfb1p1 nfb1m p1b vdda vdda sg13_hv_pmos w=2u l=0.45u
-xnfb1p2 nfb1 d nfb1m vdda sg13_hv_pmos w=2u l=0.45u
-xfb2n1 fb2 p2b vss vss sg13_hv_nmos w=0.5u l=0.45u
-xfb2n2 fb2 db vss vss sg13_hv_nmos w=0.5u l=0.45u
-xfb2p1 fb2m p2b vdda vdda sg13_hv_pmos w=2u l=0.45u
+xnfb1n nfb1 fb1 vss vss sg13_hv_nmos w=1u l=0.45u
+xnfb1p nfb1 fb1 vdda vdda sg13_hv_pmos w=2u l=0.45u
+xfb2n1 fb2 done2b vss vss sg13_hv_nmos w=1u l=0.45u
+xfb2n2 fb2 db vss vss sg13_hv_nmos w=1u l=0.45u
+xfb2p1 fb2m done2b vdda vdda sg13_hv_pmos w=2u l=0.45u
 xfb2p2 fb2 db fb2m vdda sg13_hv_pmos w=2u l=0.45u
-xnfb2n1 nfb2 p2b vss vss sg13_hv_nmos w=0.5u l=0.45u
-xnfb2n2 nfb2 d vss vss sg13_hv_nmos w=0.5u l=0.45u
-xnfb2p1 nfb2m p2b vdda vdda sg13_hv_pmos w=2u l=0.45u
-xnfb2p2 nfb2 d nfb2m vdda sg13_hv_pmos w=2u l=0.45u
+xnfb2n nfb2 fb2 vss vss sg13_hv_nmos w=1u l=0.45u
+xnfb2p nfb2 fb2 vdda vdda sg13_hv_pmos w=2u l=0.45u
 
-* hold the p1 decision through p2 (NOR latch set by fb2, cleared by nfb2)
-xh0n1 held nfb2 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xh0n2 held heldb vss vss sg13_hv_nmos w=0.5u l=0.45u
-xh0p1 h0m nfb2 vdda vdda sg13_hv_pmos w=1u l=0.45u
-xh0p2 held heldb h0m vdda sg13_hv_pmos w=1u l=0.45u
-xh1n1 heldb fb2 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xh1n2 heldb held vss vss sg13_hv_nmos w=0.5u l=0.45u
-xh1p1 h1m fb2 vdda vdda sg13_hv_pmos w=1u l=0.45u
-xh1p2 heldb held h1m vdda sg13_hv_pmos w=1u l=0.45u
+* chopper drive, clk delayed to the end of the strobe and held low by rst
+* chop1 = not (done2 or rst or (clk and done1b)). Each term of the OR overlaps the next
+* at the clock edges, so chop1 changes only when a timer ends.
+xchopn1 chop1 done2 vss vss sg13_hv_nmos w=1u l=0.45u
+xchopn2 chop1 rst vss vss sg13_hv_nmos w=1u l=0.45u
+xchopn3 chop1 clk chops vss sg13_hv_nmos w=2u l=0.45u
+xchopn4 chops done1b vss vss sg13_hv_nmos w=2u l=0.45u
+xchopp1 chopm1 done2 vdda vdda sg13_hv_pmos w=3u l=0.45u
+xchopp2 chopm2 rst chopm1 vdda sg13_hv_pmos w=3u l=0.45u
+xchopp3 chop1 clk chopm2 vdda sg13_hv_pmos w=3u l=0.45u
+xchopp4 chop1 done1b chopm2 vdda sg13_hv_pmos w=3u l=0.45u
+xchopbn chop1b chop1 vss vss sg13_hv_nmos w=1u l=0.45u
+xchopbp chop1b chop1 vdda vdda sg13_hv_pmos w=2u l=0.45u
 
-* bit1 takes d during p1 (NOR latch set by fb1, cleared by nfb1)
-xb1n1 bit1 nfb1 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xb1n2 bit1 bit1b vss vss sg13_hv_nmos w=0.5u l=0.45u
-xb1p1 b1m nfb1 vdda vdda sg13_hv_pmos w=1u l=0.45u
-xb1p2 bit1 bit1b b1m vdda sg13_hv_pmos w=1u l=0.45u
-xb1bn1 bit1b fb1 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xb1bn2 bit1b bit1 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xb1bp1 b1bm fb1 vdda vdda sg13_hv_pmos w=1u l=0.45u
-xb1bp2 bit1b bit1 b1bm vdda sg13_hv_pmos w=1u l=0.45u
+* decision latches
+* Each latch is written through an NMOS pass device while its window is high and
+* held by a weak inverter. The pass device leaves a written 1 near vdda - 1 V, so the
+* strong inverter that reads it is skewed low.
+* held takes d in the low half of clk.
+xheldpass d done2 heldn vss sg13_hv_nmos w=0.5u l=0.45u
+xheldfn heldn heldq vss vss sg13_hv_nmos w=0.5u l=4u
+xheldfp heldn heldq vdda vdda sg13_hv_pmos w=0.5u l=2u
+xheldqn heldq heldn vss vss sg13_hv_nmos w=1u l=0.45u
+xheldqp heldq heldn vdda vdda sg13_hv_pmos w=0.5u l=0.45u
 
-* bit0 takes the held decision during p1, together with bit1
-* (cross-coupled AOI21 pair: bit0 = not(p1 and heldb or bit0b))
-xb0n1 bit0 p1 b0s vss sg13_hv_nmos w=0.5u l=0.45u
-xb0n2 b0s heldb vss vss sg13_hv_nmos w=0.5u l=0.45u
-xb0n3 bit0 bit0b vss vss sg13_hv_nmos w=0.5u l=0.45u
-xb0p1 b0m p1 vdda vdda sg13_hv_pmos w=1u l=0.45u
-xb0p2 b0m heldb vdda vdda sg13_hv_pmos w=1u l=0.45u
-xb0p3 bit0 bit0b b0m vdda sg13_hv_pmos w=1u l=0.45u
-xb0bn1 bit0b p1 b0bs vss sg13_hv_nmos w=0.5u l=0.45u
-xb0bn2 b0bs held vss vss sg13_hv_nmos w=0.5u l=0.45u
-xb0bn3 bit0b bit0 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xb0bp1 b0bm p1 vdda vdda sg13_hv_pmos w=1u l=0.45u
-xb0bp2 b0bm held vdda vdda sg13_hv_pmos w=1u l=0.45u
-xb0bp3 bit0b bit0 b0bm vdda sg13_hv_pmos w=1u l=0.45u
+* bit1 takes d in the high half of clk
+xbit1pass db retime bit1n vss sg13_hv_nmos w=0.5u l=0.45u
+xbit1fn bit1n bit1 vss vss sg13_hv_nmos w=0.5u l=4u
+xbit1fp bit1n bit1 vdda vdda sg13_hv_pmos w=0.5u l=2u
+xbit1qn bit1 bit1n vss vss sg13_hv_nmos w=1u l=0.45u
+xbit1qp bit1 bit1n vdda vdda sg13_hv_pmos w=0.5u l=0.45u
+
+* bit0 takes the held decision together with bit1
+xbit0pass heldq retime bit0n vss sg13_hv_nmos w=0.5u l=0.45u
+xbit0fn bit0n bit0 vss vss sg13_hv_nmos w=0.5u l=4u
+xbit0fp bit0n bit0 vdda vdda sg13_hv_pmos w=0.5u l=2u
+xbit0qn bit0 bit0n vss vss sg13_hv_nmos w=1u l=0.45u
+xbit0qp bit0 bit0n vdda vdda sg13_hv_pmos w=0.5u l=0.45u
 
 .ends phase_gen
