@@ -9,11 +9,11 @@ xpullb outb in vss vss sg13_hv_nmos w=2u l=0.45u
 * pull out low through in while in is low
 * Its gate sits at vddd, so it turns off by itself once in rises, and the logic's
 * buffer sinks the pull-up current on the other side. This saves the vddd inverter.
-xpull out vddd in vss sg13_hv_nmos w=3u l=0.45u
+xpull out vddd in vss sg13_hv_nmos w=4u l=0.45u
 
-* cross-coupled loads, weaker than the pull-downs at every corner
+* cross-coupled loads, a third of the pull-downs at the slow corner
 xloadb outb out vdda vdda sg13_hv_pmos w=0.5u l=2u
-xload out outb vdda vdda sg13_hv_pmos w=1u l=1u
+xload out outb vdda vdda sg13_hv_pmos w=0.5u l=1u
 
 * keep out low while outb is high
 xkeep out outb vss vss sg13_hv_nmos w=0.5u l=0.45u
