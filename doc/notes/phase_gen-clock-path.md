@@ -1,0 +1,72 @@
+# Clock path: phase_gen, level_up and level_sync
+
+The phase generator times each half clock from current-starved ramps fed by the reference's PMOS bias (vbp) and makes three switching instants a half clock. Every clock edge (rising and falling) starts one half clock, and p1 and p2 alternate as before.
+
+| Instant | Time after the clock edge (tt) | Events |
+|---|---|---|
+| 1 | 0 to 5 ns | the ending phase's early phase falls, then the phase itself (about 2 ns later), and the strobe rises |
+| 2 | about 60 ns | the strobe falls, chop1 toggles, the DAC drivers take d, retime opens, the decision latches take their new values |
+| 3 | about 170 ns | the next phase and its early phase rise together |
+
+## Timers
+
+Each half clock has a strobe timer (sramp1 in the high half of clk, sramp2 in the low half) and a gap timer (gramp1, gramp2) that starts when the strobe timer ends. A timer is a cap_cmim charged at about 1 uA by a 0.5u/2u PMOS on vbp, with the enable switch placed above the source device, read by an inverter whose feedback PMOS snaps the ramp to vdda. The delay therefore scales with C times half the supply over the reference current, so it tracks the reference and not the inverter thresholds alone. The source devices are small on purpose, because the gate charge of a 2u/4u device kicked vbp by 8 mV at every instant.
+
+## Windows and drivers
+
+done1b and done2b (the inverted timer outputs) define the windows from instant 2 to the next clock edge:
+
+- retime = not done1b, high from instant 2 of the high half of clk to the falling edge. The level_sync copies are transparent while it is high.
+- fb1 = d while retime is high, fb2 = d in the matching window of the low half. nfb1 and nfb2 are simply the complements. nfb connects Cfb to vf_zero, which equals vf_sample in every branch of integrator1, so nfb may overlap the sampling phase.
+- chop1 = clk delayed to instant 2 and held low by rst, built as one AOI211 from clk, done1b, done2 and rst.
+
+## Decision bits
+
+Three latches (held, bit1, bit0) are written through NMOS pass devices and held by weak inverters. held takes d in the low half of clk, bit1 and bit0 take d and held in the high half, at instant 2. When the logic reads bits[1:0] on a rising clk edge, bit0 holds the decision of the falling edge one and a half clocks earlier and bit1 that of the rising edge one clock earlier, as in the first design. Only the update moved, from the rise of p1 to instant 2.
+
+## State while en is low
+
+| Node | Level |
+|---|---|
+| p1, p1e, p2, p2e | high (every integrator switch closed) |
+| p1b, p2b | low |
+| strobe, chop1, bit0, bit1, fb1, fb2 | low |
+| nfb1, nfb2, retime | high |
+| comparator d, db | 0, 1 |
+
+The timers are held in their ended state by PMOS on en, since vbp sits at vdda then and the sources carry no current. With retime high every level_sync follows its input, so it has a defined state too. The operating point with en low converges at tt, slow and fast with vddd present and absent (hand-run deck of ptat_ref, phase_gen, comparator, three level_up, three level_sync and three level_down). ngspice reaches it through its dynamic gmin stepping, as it does for ptat_ref alone.
+
+## Shifters
+
+level_up has no vddd inverter and no output inverters (6 MOS). out is pulled low through an NMOS whose gate sits at vddd and whose source is the input, so it turns off by itself once the input rises. A long PMOS (about 0.5 uA, drawn only while the input is high) lifts outb when vddd is absent, and a keeper then takes out low. Only clk, en and rst_int use it.
+
+level_sync (7 MOS) is level_up behind an NMOS pass device gated by retime. The sampled node sits at the input's own level between updates, so the pass device leaks nothing. The front end's dem and chop lines therefore change at instant 2, 44 to 88 ns after p2e has opened the top plates (level_shift at fast and slow).
+
+## Device count
+
+| Block | MOS | Copies in the macro | Total |
+|---|---|---|---|
+| phase_gen | 92 | 1 | 92 |
+| level_up | 6 | 3 | 18 |
+| level_sync | 7 | 10 | 70 |
+| comparator | 24 | 1 | 24 |
+| level_down | 4 | 3 | 12 |
+
+phase_gen and the shifters of the clock path together hold 180 MOS, against 230 MOS and five rppd before (phase_gen 100 MOS, 13 level_up of 10 MOS).
+
+## Measured timing
+
+From `signoff sim signoff/lietherm.toml phase_gen_timing --corner tt` (then slow, fast), with ptat_ref as the bias and clk, en and rst through sg13g2_buf_1 and level_up:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| gap_ns (least) | 171.1 | 226.2 | 119.7 |
+| gap_max_ns | 175.2 | 229.4 | 123.8 |
+| strobe_width_ns | 64.0 | 86.4 | 43.8 |
+| early_ns (p_e ahead of p at the fall) | 1.90 | 2.17 | 1.80 |
+| retime_after_ns (after the early phase falls) | 64.1 | 86.6 | 43.9 |
+| dac_after_early_ns | 0.40 | 0.49 | 0.38 |
+| decision, chop and bit errors | 0 | 0 | 0 |
+| current_ua (phase_gen with its loads) | 2.56 | 2.20 | 2.53 |
+
+dac_after_early_ns compares the DAC switch gate at 40 % with the early phase at 50 %, so a DAC switch opens after its top plate with well under 1 ns to spare. It is positive at every corner but thin.
