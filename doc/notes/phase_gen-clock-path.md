@@ -70,3 +70,14 @@ From `signoff sim signoff/lietherm.toml phase_gen_timing --corner tt` (then slow
 | current_ua (phase_gen with its loads) | 2.56 | 2.20 | 2.53 |
 
 dac_after_early_ns compares the DAC switch gate at 40 % with the early phase at 50 %, so a DAC switch opens after its top plate with well under 1 ns to spare. It is positive at every corner but thin.
+
+## Simulation cost
+
+phase_gen_timing at tt, from ngspice's `rusage all` after the transient:
+
+| Deck | Simulated | Accepted | Rejected | Newton iterations | CPU s |
+|---|---|---|---|---|---|
+| first design (chgtol 1e-16, trtol 7) | 91 us | 27130 | 8989 | 109613 | 77.7 |
+| this design (trtol 1, with ptat_ref and three level_up) | 111 us | 19686 | 5823 | 76176 | 67.7 |
+
+Both decks limit the step to 20 ns, so about 5000 of their points come from the step limit alone. A closer view of the converter's conditions comes from phase_gen and the comparator alone, driven through 1 kohm by ideal vdda-level sources with the bench's switch-gate loads, at trtol 1 with a 250 ns step limit over ten clocks (hand-run deck, tt). The first design took 1729 time points a clock (17335 accepted, 6632 rejected, 75928 iterations, 41.9 s), this design 1233 (12373 accepted, 4697 rejected, 55485 iterations, 26.5 s). Of the 1233, about 260 fall within 20 ns of each clock edge, 180 at instant 2 and 115 at instant 3 of each half clock, so the clock path still adds more than the budget leaves beside the analog core.
