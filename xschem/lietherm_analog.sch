@@ -307,7 +307,7 @@ C {lab_pin.sym} 2200 230 0 0 {name=l_cw_chop1_m lab=vss}
 C {capa.sym} 2300 200 0 0 {name=Cw_chop1b value=10f}
 C {lab_pin.sym} 2300 170 0 0 {name=l_cw_chop1b_p lab=chop1b}
 C {lab_pin.sym} 2300 230 0 0 {name=l_cw_chop1b_m lab=vss}
-C {capa.sym} 2300 1200 0 0 {name=Cw_retime value=30f}
+C {capa.sym} 2300 1200 0 0 {name=Cw_retime value=80f}
 C {lab_pin.sym} 2300 1170 0 0 {name=l_cw_retime_p lab=retime}
 C {lab_pin.sym} 2300 1230 0 0 {name=l_cw_retime_m lab=vss}
 C {capa.sym} 2400 200 0 0 {name=Cw_rst_h value=20f}
