@@ -70,12 +70,16 @@ Both commands install the Python packages they need and build what they use. `ma
 | clk | in | vddd | conversion clock, 100 kHz, 50 % duty |
 | rst_n | in | vddd | asynchronous reset, active low |
 | en | in | vddd | powers the analog part up; low holds the reference off and the logic idle |
-| start | in | vddd | starts a conversion on the next rising clk; held high, conversions follow back to back |
+| start | in | vddd | requests a conversion; a request is remembered until the wait after power-up ends, and held high, start gives conversions back to back |
 | speed | in | vddd | 0 fine (160 clocks), 1 fast (40 clocks); sampled at start |
 | code[20:0] | out | vddd | sinc3 sum S of the last conversion, Z = S / M^3 |
 | done | out | vddd | high for one clock when code is new |
 
-A conversion starts 8 clocks after ref_ok rises, at the earliest. It aborts without done if en or ref_ok falls. done rises two clocks after the conversion's last clock, because the analog part presents each clock's pair of decisions one clock later and the logic reads it on the following rising edge.
+The control synchronizes en and ref_ok through two flip-flops each and then waits 128 clocks (1.28 ms at 100 kHz) before it starts the first conversion. The wait outlasts the slowest vdda ramp allowed (1 ms from 0 V), so the first reading marked by done was converted at a settled supply. The wait restarts whenever en or ref_ok falls.
+
+A start pulse given while no conversion runs is remembered, also while en is low, in the clock in which en rises and during the wait, and it starts exactly one conversion once the wait allows. rst_n and the fall of the synchronized en clear the request. A pulse during a conversion, other than in its last clock, is ignored. A conversion stops without done if en or ref_ok falls. If ref_ok stopped it while en stays high, the request is set again, so one conversion runs and gives done after ref_ok returns and the wait ends.
+
+speed is sampled on the clock edge that starts a conversion. done rises two clocks after the conversion's last clock, because the analog part presents each clock's pair of decisions one clock later and the logic reads it on the following rising edge.
 
 ## Bench CPU time
 
