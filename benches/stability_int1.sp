@@ -4,6 +4,7 @@ Loop gain of integrator1 in the integration phase
 
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
+.include $ROOT/spice/ptat_ref.spice
 
 .param avp=0 avn=0 aip=0 ain=0
 
@@ -12,22 +13,9 @@ vdda vdda 0 {vdd}
 vsup1 vdda1 0 {vdd}
 vsup2 vdda2 0 {vdd}
 
-* bias stand-in for ptat_ref
-* A PTAT unit current of 1 uA at 25 C sets vbp and vbpc in a unit stack, as ptat_ref does.
-bunit vbpd 0 i = 1u*(temper+273.15)/298.15
-xmunit unit vbp vdda vdda sg13_hv_pmos w=2u l=4u
-xmunitc vbpd vbpc unit vdda sg13_hv_pmos w=2u l=1u
-runit vbpd vbp 1k
-bcasc vbpc 0 i = 1u*(temper+273.15)/298.15
-xmcasc vbpc vbpc vdda vdda sg13_hv_pmos w=0.5u l=8u
-
-* common-mode references, weak as in ptat_ref
-vcmisrc cmi 0 0.9
-rcmi cmi vcmi 10k
-ccmi vcmi 0 10p
-vcmosrc cmo 0 {vdd/2}
-rcmo cmo vcmo 10k
-ccmo vcmo 0 10p
+* reference, en held high
+ren vdda en 10k
+xref vdda 0 en ref_ok vbp vbpc vcmi vcmo ptat_ref
 
 * front-end stand-in at 25 C levels, 3 kOhm each
 vbe0src be0 0 0.665

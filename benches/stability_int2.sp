@@ -3,6 +3,7 @@ Loop gain of integrator2 in the integration phase
 * give the differential loop, equal ones the CMFB loop.
 
 .include $ROOT/spice/integrator2.spice
+.include $ROOT/spice/ptat_ref.spice
 
 .param avp=0 avn=0 aip=0 ain=0
 
@@ -10,28 +11,13 @@ Loop gain of integrator2 in the integration phase
 vdda vdda 0 {vdd}
 vsup2 vdda2 0 {vdd}
 
-* bias stand-in for ptat_ref
-* A PTAT unit current of 1 uA at 25 C sets vbp and vbpc in a unit stack, as ptat_ref does.
-bunit vbpd 0 i = 1u*(temper+273.15)/298.15
-xmunit unit vbp vdda vdda sg13_hv_pmos w=2u l=4u
-xmunitc vbpd vbpc unit vdda sg13_hv_pmos w=2u l=1u
-runit vbpd vbp 1k
-bcasc vbpc 0 i = 1u*(temper+273.15)/298.15
-xmcasc vbpc vbpc vdda vdda sg13_hv_pmos w=0.5u l=8u
+* reference, en held high
+ren vdda en 10k
+xref vdda 0 en ref_ok vbp vbpc vcmi vcmo ptat_ref
 
-* common-mode references, weak as in ptat_ref
-vcmisrc cmi 0 0.9
-rcmi cmi vcmi 10k
-ccmi vcmi 0 10p
-vcmosrc cmo 0 {vdd/2}
-rcmo cmo vcmo 10k
-ccmo vcmo 0 10p
-
-* integrator1 stand-in, its outputs at the common mode through 5 kOhm
-vv1p v1psrc 0 {vdd/2}
-rv1p v1psrc v1p 5k
-vv1n v1nsrc 0 {vdd/2}
-rv1n v1nsrc v1n 5k
+* integrator1 outputs as in its reset, both at vcmo through 5 kOhm
+rv1p vcmo v1p 5k
+rv1n vcmo v1n 5k
 
 * phases held in p1, where set B transfers, reset off
 vp1 sp1 0 {vdd}
