@@ -1,80 +1,69 @@
 Settling of integrator1 on its largest step
-* Three reset clocks let the CMFB settle, then set A integrates in p1 with d = 1 from v1 = 0.
-* The run stops before p1e falls, so the end of the data closes the measured window.
+* The supplies ramp up, the reference starts, and three reset clocks let the bias and the CMFB
+* settle. Set A then integrates in the p1 of clock 3 with d = 1 from v1 = 0. The run stops at the
+* falling clock edge, before p1e falls, so the end of the data closes the measured window.
 
+.include $ROOT/spice/ptat_ref.spice
+.include $ROOT/spice/frontend.spice
+.include $ROOT/spice/phase_gen.spice
+.include $ROOT/spice/level_up.spice
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 
-* supplies, one per block to read their currents
-vdda vdda 0 {vdd}
-vsup1 vdda1 0 {vdd}
+* supplies, integrator1 on its own source to read its current
+* The run starts from 0 V because the CMFB control nodes and integrator2's transfer plates hold
+* only charge while the phases run, so no operating point exists with the clock running.
+vdda vdda 0 pwl(0 0 2u {vdd})
+vsup1 vdda1 0 pwl(0 0 2u {vdd})
+vddd vddd 0 pwl(0 0 2u {vddd})
 
-* bias stand-in for ptat_ref
-* A PTAT unit current of 1 uA at 25 C sets vbp and vbpc in a unit stack, as ptat_ref does.
-bunit vbpd 0 i = 1u*(temper+273.15)/298.15
-xmunit unit vbp vdda vdda sg13_hv_pmos w=2u l=4u
-xmunitc vbpd vbpc unit vdda sg13_hv_pmos w=2u l=1u
-runit vbpd vbp 1k
-bcasc vbpc 0 i = 1u*(temper+273.15)/298.15
-xmcasc vbpc vbpc vdda vdda sg13_hv_pmos w=0.5u l=8u
+* reference, en held high
+ren vdda en 10k
+xref vdda 0 en ref_ok vbp vbpc vcmi vcmo ptat_ref
 
-* common-mode references, weak as in ptat_ref
-vcmisrc cmi 0 0.9
-rcmi cmi vcmi 10k
-ccmi vcmi 0 10p
-vcmosrc cmo 0 {vdd/2}
-rcmo cmo vcmo 10k
-ccmo vcmo 0 10p
-
-* front-end stand-in: PTAT 1 uA into one npn13G2 and into eight
+* front end held in one DEM state, device 0 single and chop low
 * The step a1*(5*dVBE - VBE0) is largest where VBE0 is highest, at the cold corner.
-bbe0 vbe0src 0 i = -1u*(temper+273.15)/298.15
-rbe0 vbe0src vbe0 1
-xq0 vbe0src vbe0src 0 0 npn13G2 Nx=1 selft=0
-bbe1 vbe1src 0 i = -1u*(temper+273.15)/298.15
-rbe1 vbe1src vbe1 1
-xq1 vbe1src vbe1src 0 0 npn13G2 Nx=1 selft=0
-xq2 vbe1src vbe1src 0 0 npn13G2 Nx=1 selft=0
-xq3 vbe1src vbe1src 0 0 npn13G2 Nx=1 selft=0
-xq4 vbe1src vbe1src 0 0 npn13G2 Nx=1 selft=0
-xq5 vbe1src vbe1src 0 0 npn13G2 Nx=1 selft=0
-xq6 vbe1src vbe1src 0 0 npn13G2 Nx=1 selft=0
-xq7 vbe1src vbe1src 0 0 npn13G2 Nx=1 selft=0
-xq8 vbe1src vbe1src 0 0 npn13G2 Nx=1 selft=0
+rdem0 vdda dem0 10k
+rdemb0 0 demb0 10k
+rdem1 0 dem1 10k
+rdemb1 vdda demb1 10k
+rdem2 0 dem2 10k
+rdemb2 vdda demb2 10k
+rdem3 0 dem3 10k
+rdemb3 vdda demb3 10k
+rdem4 0 dem4 10k
+rdemb4 vdda demb4 10k
+rdem5 0 dem5 10k
+rdemb5 vdda demb5 10k
+rdem6 0 dem6 10k
+rdemb6 vdda demb6 10k
+rdem7 0 dem7 10k
+rdemb7 vdda demb7 10k
+rdem8 0 dem8 10k
+rdemb8 vdda demb8 10k
+rchop 0 chop 10k
+rchopb vdda chopb 10k
+xfe vdda 0 vbp vbpc chop chopb dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 dem8
++ demb0 demb1 demb2 demb3 demb4 demb5 demb6 demb7 demb8 vbe0 vbe1 frontend
 
-* phases, 10 us clock, 150 ns gaps, 5 ns edges through 500 Ohm
-vp1 sp1 0 pulse(0 {vdd} 147.5n 5n 5n 4845n 10u)
-rp1 sp1 p1 500
-vp1b sp1b 0 pulse({vdd} 0 147.5n 5n 5n 4845n 10u)
-rp1b sp1b p1b 500
-vp2 sp2 0 pulse(0 {vdd} 5147.5n 5n 5n 4845n 10u)
-rp2 sp2 p2 500
-vp2b sp2b 0 pulse({vdd} 0 5147.5n 5n 5n 4845n 10u)
-rp2b sp2b p2b 500
-vp1e sp1e 0 pulse(0 {vdd} 147.5n 5n 5n 4815n 10u)
-rp1e sp1e p1e 500
-vp2e sp2e 0 pulse(0 {vdd} 5147.5n 5n 5n 4815n 10u)
-rp2e sp2e p2e 500
+* clock and reset from the logic at vddd through 1 kOhm with 2 ns edges
+* Clock k rises at 1 us + k*10 us. rst is high for clocks 0 to 2 and falls 5 ns after the
+* edge of clock 3.
+vclksrc clksrc 0 pulse(0 {vddd} 1u 2n 2n 4.998u 10u)
+rclksrc clksrc clklogic 1k
+xclkup vddd vdda 0 clklogic clk clkupb level_up
+vrstsrc rstsrc 0 pwl(0 {vddd} 31.005u {vddd} 31.007u 0)
+rrstsrc rstsrc rstlogic 1k
+xrstup vddd vdda 0 rstlogic rst rstb level_up
 
 * d = 1 throughout
-vfb1 sfb1 0 pulse(0 {vdd} 147.5n 5n 5n 4845n 10u)
-rfb1 sfb1 fb1 500
-vnfb1 snfb1 0 0
-rnfb1 snfb1 nfb1 500
-vfb2 sfb2 0 pulse(0 {vdd} 5147.5n 5n 5n 4845n 10u)
-rfb2 sfb2 fb2 500
-vnfb2 snfb2 0 0
-rnfb2 snfb2 nfb2 500
+rd vdda d 10k
+rdb 0 db 10k
 
-* reset for clocks 0 to 2; the chopper then toggles in the gap just before the measured p1
-vrst srst 0 pwl(0 0 7.5n 0 12.5n {vdd} 30007.5n {vdd} 30012.5n 0)
-rrst srst rst 500
-vrstb srstb 0 pwl(0 {vdd} 7.5n {vdd} 12.5n 0 30007.5n 0 30012.5n {vdd})
-rrstb srstb rstb 500
-vchop1 schop1 0 pwl(0 0 30097.5n 0 30102.5n {vdd})
-rchop1 schop1 chop1 500
-vchop1b schop1b 0 pwl(0 {vdd} 30097.5n {vdd} 30102.5n 0)
-rchop1b schop1b chop1b 500
+* phases
+xpg vdda 0 clk rst d db p1 p1b p2 p2b p1e p2e strobe
++ fb1 nfb1 fb2 nfb2 chop1 chop1b bit0 bit1 phase_gen
+cstrobe strobe 0 20f
 
 * integrator1
 xint1 vdda1 0 vbp vbpc vcmi vcmo vbe0 vbe1 p1 p1b p2 p2b p1e p2e fb1 nfb1 fb2 nfb2 chop1 chop1b rst rstb v1p v1n integrator1
@@ -89,17 +78,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v1p v1n p1 vbe0 vbe1 vsup1#branch
-tran 5n 34.9u
+tran 5n 36u
 let out = v(v1p) - v(v1n)
 let window = v(p1)
 wrdata settle.txt out window
 
 * quantities the figure rests on
-meas tran step_v find out at=34.9u
-meas tran vbe0_v find v(vbe0) at=34.9u
+meas tran step_v find out at=36u
+meas tran vbe0_v find v(vbe0) at=36u
 let dvbe = v(vbe0) - v(vbe1)
-meas tran dvbe_v find dvbe at=34.9u
-meas tran i_int1_a avg vsup1#branch from=30.2u to=34.9u
+meas tran dvbe_v find dvbe at=36u
+meas tran i_int1_a avg vsup1#branch from=31.5u to=36u
 let i_int1_ua = -i_int1_a*1e6
 echo "step_v = $&step_v"
 echo "vbe0_v = $&vbe0_v"
