@@ -2,11 +2,14 @@
 
 .subckt frontend vdda vss vbp vbpc chop chopb dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 dem8 demb0 demb1 demb2 demb3 demb4 demb5 demb6 demb7 demb8 vbe0 vbe1
 
-* two equal sources, unit device and cascode, 1 uA each
-XMPA ca vbp vdda vdda sg13_hv_pmos w=2u l=4u
-XMCA da vbpc ca vdda sg13_hv_pmos w=2u l=1u
-XMPB cb vbp vdda vdda sg13_hv_pmos w=2u l=4u
-XMCB db vbpc cb vdda sg13_hv_pmos w=2u l=1u
+* two equal sources, two units and their cascode, 2 uA each
+* The integrator draws about 0.5 pC from vbe0 at every phase start (Cfb times VBE0 on two sets),
+* and at 1 uA the single device needed over 2 us to recover at -40 C. Twice the current into
+* Nx=2 devices keeps the current density, and so VBE, while halving the recovery.
+XMPA ca vbp vdda vdda sg13_hv_pmos w=4u l=4u
+XMCA da vbpc ca vdda sg13_hv_pmos w=4u l=1u
+XMPB cb vbp vdda vdda sg13_hv_pmos w=4u l=4u
+XMCB db vbpc cb vdda sg13_hv_pmos w=4u l=1u
 
 * chopper, chop low sends source A to the single device
 * Minimum-size NMOS, since the buses sit below 0.8 V and a gate at vdda leaves them kilohms at most.
@@ -55,15 +58,15 @@ XF8g b8 demb8 fg vss sg13_hv_nmos w=1u l=0.5u
 XS8s b8 dem8 vbe0 vss sg13_hv_nmos w=1u l=0.5u
 XS8g b8 demb8 vbe1 vss sg13_hv_nmos w=1u l=0.5u
 
-* nine unit bipolars, separate instances so each draws its own mismatch
-XQ0 b0 b0 vss vss npn13G2 Nx=1 selft=0
-XQ1 b1 b1 vss vss npn13G2 Nx=1 selft=0
-XQ2 b2 b2 vss vss npn13G2 Nx=1 selft=0
-XQ3 b3 b3 vss vss npn13G2 Nx=1 selft=0
-XQ4 b4 b4 vss vss npn13G2 Nx=1 selft=0
-XQ5 b5 b5 vss vss npn13G2 Nx=1 selft=0
-XQ6 b6 b6 vss vss npn13G2 Nx=1 selft=0
-XQ7 b7 b7 vss vss npn13G2 Nx=1 selft=0
-XQ8 b8 b8 vss vss npn13G2 Nx=1 selft=0
+* nine bipolars of two emitters, separate instances so each draws its own mismatch
+XQ0 b0 b0 vss vss npn13G2 Nx=2 selft=0
+XQ1 b1 b1 vss vss npn13G2 Nx=2 selft=0
+XQ2 b2 b2 vss vss npn13G2 Nx=2 selft=0
+XQ3 b3 b3 vss vss npn13G2 Nx=2 selft=0
+XQ4 b4 b4 vss vss npn13G2 Nx=2 selft=0
+XQ5 b5 b5 vss vss npn13G2 Nx=2 selft=0
+XQ6 b6 b6 vss vss npn13G2 Nx=2 selft=0
+XQ7 b7 b7 vss vss npn13G2 Nx=2 selft=0
+XQ8 b8 b8 vss vss npn13G2 Nx=2 selft=0
 
 .ends frontend
