@@ -5,6 +5,7 @@ Loop gain of integrator1 in the integration phase
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/spice/ptat_ref.spice
+.include $ROOT/spice/frontend.spice
 
 .param avp=0 avn=0 aip=0 ain=0
 
@@ -17,11 +18,29 @@ vsup2 vdda2 0 {vdd}
 ren vdda en 10k
 xref vdda 0 en ref_ok vbp vbpc vcmi vcmo ptat_ref
 
-* front-end stand-in at 25 C levels, 3 kOhm each
-vbe0src be0 0 0.665
-rbe0 be0 vbe0 3k
-vbe1src be1 0 0.611
-rbe1 be1 vbe1 3k
+* front end held in one DEM state, device 0 single and chop low
+rdem0 vdda dem0 10k
+rdemb0 0 demb0 10k
+rdem1 0 dem1 10k
+rdemb1 vdda demb1 10k
+rdem2 0 dem2 10k
+rdemb2 vdda demb2 10k
+rdem3 0 dem3 10k
+rdemb3 vdda demb3 10k
+rdem4 0 dem4 10k
+rdemb4 vdda demb4 10k
+rdem5 0 dem5 10k
+rdemb5 vdda demb5 10k
+rdem6 0 dem6 10k
+rdemb6 vdda demb6 10k
+rdem7 0 dem7 10k
+rdemb7 vdda demb7 10k
+rdem8 0 dem8 10k
+rdemb8 vdda demb8 10k
+rchop 0 chop 10k
+rchopb vdda chopb 10k
+xfe vdda 0 vbp vbpc chop chopb dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 dem8
++ demb0 demb1 demb2 demb3 demb4 demb5 demb6 demb7 demb8 vbe0 vbe1 frontend
 
 * phases held in p1 with d = 1, chopper straight, reset off
 vp1 sp1 0 {vdd}

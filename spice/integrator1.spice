@@ -18,14 +18,14 @@ xmpd2 outdelay outdelayb vdda vdda sg13_hv_pmos w=2u l=2u
 xmnd2 outdelay outdelayb vss vss sg13_hv_nmos w=1u l=2u
 
 * incross = chop1 and outdelay
-xmp1 x1 chop1b vdda vdda sg13_hv_pmos w=2u l=0.45u
-xmp2 incross outdelayb x1 vdda sg13_hv_pmos w=2u l=0.45u
+* The pull-up passes outdelay rather than sitting in a series stack from vdda, so no node
+* is left between two open devices while chop1 is held low.
+xmp1 incross chop1b outdelay vdda sg13_hv_pmos w=2u l=0.45u
 xmn1 incross chop1b vss vss sg13_hv_nmos w=1u l=0.45u
 xmn2 incross outdelayb vss vss sg13_hv_nmos w=1u l=0.45u
 
 * instraight = chop1b and outdelayb
-xmp3 x2 chop1 vdda vdda sg13_hv_pmos w=2u l=0.45u
-xmp4 instraight outdelay x2 vdda sg13_hv_pmos w=2u l=0.45u
+xmp3 instraight chop1 outdelayb vdda sg13_hv_pmos w=2u l=0.45u
 xmn3 instraight chop1 vss vss sg13_hv_nmos w=1u l=0.45u
 xmn4 instraight outdelay vss vss sg13_hv_nmos w=1u l=0.45u
 .ends integrator1_chopdrive
@@ -164,6 +164,12 @@ xcin3 sumn v1n cap_cmim w=15.22u l=15.22u
 xmrstp sump rst vcmi vss sg13_hv_nmos w=1u l=0.45u
 xmrstn sumn rst vcmi vss sg13_hv_nmos w=1u l=0.45u
 xrsto v1p v1n rst rstb vdda vss integrator1_tg
+
+* vbe lines to vss while p1 and p2 are both high, which happens only with en low
+* The front end then carries no current, and the operating point needs a firm level on the
+* lines that the sampling switches join.
+xmhold1 vbe1 p1 hold vss sg13_hv_nmos w=1u l=0.45u
+xmhold2 hold p2 vss vss sg13_hv_nmos w=1u l=0.45u
 
 * set A samples in p2 and integrates in p1; the plus side feeds sumn so that v1 rises with vbe0 - vbe1
 xap vss vcmi sumn vbe1 vbe0 vbe0 vss vbe0 p2e p1e p2 p1 fb1 nfb1 integrator1_branch

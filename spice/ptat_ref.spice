@@ -95,6 +95,13 @@ XMUP2 vbpc en vdda vdda sg13_hv_pmos w=1u l=0.5u
 XMUP3 lowv en vdda vdda sg13_hv_pmos w=0.5u l=2u
 XMDN n1 enb vss vss sg13_hv_nmos w=1u l=0.5u
 
+* common-mode outputs to vss while en is low
+* With the loop off, vcmi and vcmo hang on a diode and a divider that carry no current, and the
+* switches of both integrators spread them over most of the core, so the operating point found
+* no solution with en low.
+XMDI vcmi enb vss vss sg13_hv_nmos w=1u l=0.5u
+XMDO vcmo enb vss vss sg13_hv_nmos w=1u l=0.5u
+
 * decoupling, 1 pF on the bias gates to vdda so that they ride on supply ripple
 XCBP vbp vdda cap_cmim w=26u l=26u
 XCBPC vbpc vdda cap_cmim w=26u l=26u
