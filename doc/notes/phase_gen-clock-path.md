@@ -81,3 +81,45 @@ phase_gen_timing at tt, from ngspice's `rusage all` after the transient:
 | this design (trtol 1, with ptat_ref and three level_up) | 111 us | 19686 | 5823 | 76176 | 67.7 |
 
 Both decks limit the step to 20 ns, so about 5000 of their points come from the step limit alone. A closer view of the converter's conditions comes from phase_gen and the comparator alone, driven through 1 kohm by ideal vdda-level sources with the bench's switch-gate loads, at trtol 1 with a 250 ns step limit over ten clocks (hand-run deck, tt). The first design took 1729 time points a clock (17335 accepted, 6632 rejected, 75928 iterations, 41.9 s), this design 1233 (12373 accepted, 4697 rejected, 55485 iterations, 26.5 s). Of the 1233, about 260 fall within 20 ns of each clock edge, 180 at instant 2 and 115 at instant 3 of each half clock, so the clock path still adds more than the budget leaves beside the analog core.
+
+## Cost in the whole converter
+
+The converter deck was measured with the lead's scratch driver on a 30-clock fast conversion at tt and 25 C, with rshunt 1e12 because integrator1 has no operating point with en low yet (`python3 /tmp/lead/run_conv_h5.py /work/h5 /tmp/h5/base fast 30 25 tt "rshunt=1e12"` after `make all`). The conversion starts at clock0 (135 us), so points a clock are counted from 135 to 305 us, and the instants are found by folding the time points of wave_run.txt by the half clock.
+
+| Run | Accepted | Rejected | Newton iterations | CPU s | Points a clock in the conversion |
+|---|---|---|---|---|---|
+| main at b67ec13, trtol 1 (ngspice's own for XSPICE decks) | 43686 | 18237 | 256924 | 649.5 | 1583 |
+
+| Window after each clock edge | Points a half clock |
+|---|---|
+| 0 to 10 ns (instant 1) | 271 |
+| 10 to 40 ns | 46 |
+| 40 to 100 ns (instant 2) | 269 |
+| 100 to 200 ns (instant 3) | 136 |
+| 200 ns to 5 us | 69 |
+
+The CPU time is above the lead's 565 s for the same deck, because the machine was shared during the run. The point counts agree with the lead's within 1 %.
+
+## Where the points go
+
+The clock path on its own carries nearly the whole cost. A scratch deck holds ptat_ref, phase_gen, the comparator, the three level_up, ten level_sync and three level_down from the top netlist, with the front end and both integrators replaced by their estimated gate loads (280 fF on each phase, 90 fF on the DAC and chopper lines, 20 fF on each DEM line) and the comparator inputs moved by a 37.3 kHz sine. en, rst_int, chop and dem come from ideal 1 ns ramps through 3.6 kohm, changing 1.1 ns after the rising clock edge, and trtol is set to 1 as in the converter deck. Over clocks 2 to 10 it takes 1425 points a clock (83.5 s for 10 clocks): 296 at instant 1, 239 at instant 2 and 130 at instant 3, each half clock. That is within 10 % of the whole converter at every instant, so the analog core's own events mostly fall on points that the clock path already spends.
+
+Inside an instant, ngspice steps at 13 to 25 ps for as long as any node is in a full-swing edge, about 70 points a nanosecond. At instant 1 the activity lasts from the input clock's ramp (1 ns) to about 7 ns, because the edge passes through about ten gates in series: the clock level_up, the clock inverter, the strobe timer's reset, its inverter, the gap timer's reset, the phase complement and the phase, and on the other branch retime, strobe, the StrongARM, its buffers and the SR latch. The clock level_up alone rises over 6 ns through its 0.5u/1u load, and weakly held nodes (d and db, done2, chop1, heldq, the level_sync sampled nodes and the high level of clk) are kicked by coupling at every instant and recover over 2 to 4 ns. At instant 2 the strobe timer's inverter leaves its rail about 40 ns before it snaps, chop1, fb and the comparator's precharge follow, and chop_h, a level_sync output, rises over 37 ns through its 0.5u/4u load.
+
+Each edge costs about the same number of points whatever its speed, because the truncation error is judged against each device's own charge. Only fewer edges in series, or edges that overlap, cut the count. The table gives the scratch experiments (clock-path deck as above, 10 clocks, points a clock over clocks 2 to 10).
+
+| Change on a scratch copy | Points a clock | Instant 1 / 2 / 3 |
+|---|---|---|
+| none | 1425 | 296 / 239 / 130 |
+| level_up four times stronger (8u and 16u pull-downs, 0.5u/0.45u and 1u/0.45u loads) | 1432 | 307 / 246 / 128 |
+| phases driven from the early phases (p1b = not p1e), retime = nor(clkb, done1b), done2 = nor(clk, done2b), 8 MOS more | 1466 | 284 / 239 / 174 |
+| as above with phase drivers three times wider | 1461 | 264 / 239 / 191 |
+| ten level_sync removed | 1357 | 304 / 210 / 128 |
+| comparator removed, d and db held | 1290 | 270 / 205 / 130 |
+| trtol 3 | 980 | 213 / 148 / 97 |
+
+Cutting the depth of instant 1 from about ten gates to about six saved only 30 points there and cost 45 to 60 at instant 3, where the phases now follow their early phases through two more gates. A faster clock level_up moved points from after 5 ns to before it. The ten level_sync cost 70 points a clock and the comparator 135. None of these changes was committed, since none cut the total.
+
+## Tolerances
+
+trtol is the lever that works. In the clock-path deck, trtol 3 runs through and cuts the points by 31 % and the CPU time by 18 %. trtol 7 with ptat_ref stopped with a timestep too small at 35.16 us in ptat_ref's npn13G2 (xq1), during a gap timer's end at about 155 ns after the clock edge. With ptat_ref replaced by an ideal vbp of 2.271 V, trtol 7 ran at 738 points a clock until 40.07 us and then stopped at the end of the strobe timer sramp2, naming the node vddd, as described in phase_gen-timestep-regeneration.md. The last accepted steps before the stop were 2 to 3 ns long while done2b had left its rail (2.74 V) with sramp2 at 1.38 V, so the step had grown across the start of the snap. reltol 1e-3 at trtol 1 stopped at 5.05 us in ptat_ref's npn13G2 (xq8a) at the first clock edge.
