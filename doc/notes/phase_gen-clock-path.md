@@ -123,3 +123,7 @@ Cutting the depth of instant 1 from about ten gates to about six saved only 30 p
 ## Tolerances
 
 trtol is the lever that works. In the clock-path deck, trtol 3 runs through and cuts the points by 31 % and the CPU time by 18 %. trtol 7 with ptat_ref stopped with a timestep too small at 35.16 us in ptat_ref's npn13G2 (xq1), during a gap timer's end at about 155 ns after the clock edge. With ptat_ref replaced by an ideal vbp of 2.271 V, trtol 7 ran at 738 points a clock until 40.07 us and then stopped at the end of the strobe timer sramp2, naming the node vddd, as described in phase_gen-timestep-regeneration.md. The last accepted steps before the stop were 2 to 3 ns long while done2b had left its rail (2.74 V) with sramp2 at 1.38 V, so the step had grown across the start of the snap. reltol 1e-3 at trtol 1 stopped at 5.05 us in ptat_ref's npn13G2 (xq8a) at the first clock edge.
+
+In the whole converter deck, xtrtol 3 (`python3 /tmp/lead/run_conv_h5.py /work/h5 /tmp/h5/x3 fast 30 25 tt "rshunt=1e12 xtrtol=3"`) stopped with a timestep too small at 20.06 us, 62 ns after a falling clock edge, in ptat_ref's npn13G2 (xq1). That is the end of a strobe timer, during the reference's start-up, so the whole deck does not yet run at any trtol above 1. xtrtol 7 and reltol 1e-3 were not run on the whole deck, because both already stopped in the smaller deck.
+
+The blocks are unchanged, so their figures stand as in the timing table above. phase_gen_timing was rerun at tt only (`signoff sim signoff/lietherm.toml phase_gen_timing --corner tt`) and gave the same gap_ns (171.08), gap_max_ns (175.15), early_ns (1.9), retime_after_ns (64.1), dac_after_early_ns (0.4), current_ua (2.56) and no decision, chop or bit errors. level_shift and comparator_decision, and the slow and fast corners, were not rerun.
