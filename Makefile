@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 TEMP ?= 25
-SPEED ?= fast
+SPEED ?= fine
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 RTL := rtl/lietherm_control.sv rtl/lietherm_sinc3.sv rtl/lietherm_logic.sv
 
@@ -61,10 +61,10 @@ test-rtl: build/rtl/lietherm_logic_tb.vvp
 	vvp -n $< | tee build/rtl/lietherm_logic_tb.log
 	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/lietherm_logic_tb.log
 
-# The converter benches outgrow CI's time-outs, so runs by hand get twelve times the minutes
+# The fine conversions outgrow CI's time-outs, so runs by hand get forty times the minutes
 build/lietherm_long.toml: signoff/lietherm.toml
 	mkdir -p build
-	(echo 'name = "lietherm"'; echo 'patience = 12'; cat $<) > $@
+	(echo 'name = "lietherm"'; echo 'patience = 40'; cat $<) > $@
 
 convert: setup all build/lietherm_long.toml
 	signoff sim build/lietherm_long.toml convert_$(SPEED) --corner tt --at temp=$(TEMP)

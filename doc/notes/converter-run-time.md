@@ -1,20 +1,29 @@
-# Converter runs: far slower than 7 minutes a fine conversion
+# Converter runs: time points and seconds a clock
 
-The architecture budgets a fine conversion on transistors at 7 minutes on one core, that is 2.5 s a clock. The first whole-converter runs at tt took about 60 to 90 s a clock on one core, so a fast conversion (about 58 clocks with the start-up wait) takes about an hour and a fine one (about 178 clocks) about three hours. CI cannot run them, so the converter benches run out of their time-outs there and their rows stay pending.
+The architecture budgets a whole-converter run at 800 accepted time points and 5 s a clock on one core, so that a fine conversion with its wait (about 190 clocks) takes at most 15 minutes. Every converter bench prints its own cost from ngspice's `rusage all` (accepted_per_clock, rejected_per_clock, iterations_per_clock, seconds_per_clock, averaged over the whole run), and the table below keeps each step.
 
-Where the time goes, from a 50 us run of the whole converter at tt before the first conversion (ngspice's own counts):
-- about 2,000 accepted time points a clock, mostly in the first 200 ns after each clock edge (the bench clock through the buffer, level_up and the five taps of phase_gen) and in the first microseconds of each phase (the integrators and their common-mode loops settling);
-- about a third more time points rejected, and 3.3 Newton iterations a time point (8 to 10 at the looser tolerances below);
-- about 6 ms of device evaluation an iteration for roughly 530 MOS, 20 npn13G2 and 40 cap_cmim; the matrix solution takes under 5 % of the time.
+## Cost of each change
 
-Attempts, each a 50 to 70 us run of the same deck:
-1. KLU in place of the default sparse solver: about 20 % faster. Kept.
-2. reltol 1e-3 in place of 1e-4: about three times fewer time points, but the run stops with a timestep too small in the reference's npn13G2 during the supply ramp, at every temperature tried. Not kept.
-3. xtrtol 7 (ngspice lowers trtol to 1 when XSPICE devices are present): 1.4 to 2 times faster, but it stops in the same npn13G2. xtrtol 4 ran through and was 1.4 times faster; with reltol 3e-4 it stopped again. Not kept.
-4. Trapezoidal integration: 1.4 times faster at 25 C, but it stops at -40 C. Not kept.
-5. Wire-load capacitors on the reference's internal nodes, selft=1 on the npn13G2, rshunt, and a change of reltol after the start-up (ngspice's option command does not act on a running transient): none removed the stop.
-6. chgtol 1e-16, which phase_gen's bench uses to keep its latches from flipping in one step: about as slow as reltol 1e-4 alone. Not used in the converter runs, whose codes were checked instead.
+All runs are fast conversions at tt and 25 C on one thread, started by hand from the deck that `benches/converter.py` writes, on a machine shared with three to six other single-thread simulations. CPU seconds on a loaded machine run 10 to 30 % above those on an idle one.
 
-The default gmin stopped the start-up at -40 C in the same npn13G2. The converter deck sets gmin to 3e-12, which ran through at tt; its leakage moves the integrated charge by about 0.01 %. In CI's run the fast corner at -40 C still stopped there, 3.9 us into the supply ramp, so the start-up of the reference needs work at that crossing.
+| Run | Deck | Accepted | Rejected | Newton iterations | CPU s | Clocks | Accepted a clock | s a clock |
+|---|---|---|---|---|---|---|---|---|
+| 1 | first circuits (commit e31c5d9), 20 us supply ramp, 200 us | 34,528 | 14,898 | 163,238 | 468 | 20 | 1,726 | 23.4 |
+| 2 | new clock path (current-starved phase_gen, level_up, level_sync), start from the operating point with en low, shifters driven through 3.6 kOhm, 305 us, rshunt 1e12 | 43,247 | 18,070 | 253,280 | 565 | 30.5 | 1,418 | 18.5 |
+| 3 | as run 2 with the other candidate of the clock path (102 MOS phase_gen, 4 MOS level_up, 8 MOS level_sync) | 47,304 | 19,096 | 226,300 | 521 | 30.5 | 1,551 | 17.1 |
 
-What would help next: fewer events a clock in phase_gen (two RC taps instead of five), level shifters without output inverters (130 of the 530 MOS are in the 13 level_up instances), and a start-up of the reference that the npn13G2 models pass at looser tolerances.
+Run 2 counts 411 MOS in the analog part, against about 530 with the buffer cells in run 1. Folded by the clock phase, the conversion clocks of run 2 take about 1,560 accepted points a clock: about 270 at each clock edge (0 to 10 ns), 250 at the second instant (40 to 80 ns), 200 at the third (100 to 200 ns) and only about 30 in the remaining 4.8 us of each half clock. The analog core alone driven by ideal phases took about 110 points an instant, so each instant of the real clock path still costs more than twice an ideal edge.
+
+The rshunt option of runs 2 and 3 stood in for the DC paths with en low, which were not yet in the integrators then. It is not used in the committed decks.
+
+## Looser tolerances
+
+Starting from the operating point at the corner's supply removed the supply ramp, where every looser setting had stopped before. The reference's start-up after en rises now stops them instead:
+
+| Setting (run 2's deck) | Result |
+|---|---|
+| reltol 1e-3 (set in the control section, since the header's .option line keeps its first value) | timestep too small at 20 us in ptat_ref's npn13G2 (xq1), just after en rose |
+| xtrtol 7 | timestep too small at 25 us in the same npn13G2 |
+| trapezoidal integration | timestep too small at 20 us in the same npn13G2 |
+
+No looser tolerance is therefore kept, and no comparison of fine readings at two settings was needed.
