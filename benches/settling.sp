@@ -1,7 +1,8 @@
 Settling of integrator1 on its largest step
-* The supplies ramp up, the reference starts, and three reset clocks let the bias and the CMFB
-* settle. Set A then integrates in the p1 of clock 3 with d = 1 from v1 = 0. The run stops at the
-* falling clock edge, before p1e falls, so the end of the data closes the measured window.
+* phase_gen holds every phase on until en rises, so the run starts from an operating point with
+* the reference already running. The reset clock lets the CMFB settle, then set A integrates in
+* the p1 of clock 1 with d = 1 from v1 = 0. The run stops at the falling clock edge, before p1e
+* falls, so the end of the data closes the measured window.
 
 .include $ROOT/spice/ptat_ref.spice
 .include $ROOT/spice/frontend.spice
@@ -10,16 +11,19 @@ Settling of integrator1 on its largest step
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 
+* Hold trtol at 1, as phase_gen's own bench does and as ngspice does by itself in the converter
+* decks. At the default of 7 the run stops with a timestep too small when a timer of phase_gen
+* ends.
+.options trtol=1
+
 * supplies, integrator1 on its own source to read its current
-* The run starts from 0 V because the CMFB control nodes and integrator2's transfer plates hold
-* only charge while the phases run, so no operating point exists with the clock running.
-vdda vdda 0 pwl(0 0 2u {vdd})
-vsup1 vdda1 0 pwl(0 0 2u {vdd})
-vddd vddd 0 pwl(0 0 2u {vddd})
+vdda vdda 0 {vdd}
+vsup1 vdda1 0 {vdd}
+vddd vddd 0 {vddd}
 
 * reference, en held high
-ren vdda en 10k
-xref vdda 0 en ref_ok vbp vbpc vcmi vcmo ptat_ref
+ren vdda refen 10k
+xref vdda 0 refen ref_ok vbp vbpc vcmi vcmo ptat_ref
 
 * front end held in one DEM state, device 0 single and chop low
 * The step a1*(5*dVBE - VBE0) is largest where VBE0 is highest, at the cold corner.
@@ -46,13 +50,16 @@ rchopb vdda chopb 10k
 xfe vdda 0 vbp vbpc chop chopb dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 dem8
 + demb0 demb1 demb2 demb3 demb4 demb5 demb6 demb7 demb8 vbe0 vbe1 frontend
 
-* clock and reset from the logic at vddd through 1 kOhm with 2 ns edges
-* Clock k rises at 1 us + k*10 us. rst is high for clocks 0 to 2 and falls 5 ns after the
-* edge of clock 3.
+* en, clock and reset from the logic at vddd through 1 kOhm with 2 ns edges
+* en rises at 0.5 us and clock k at 1 us + k*10 us. rst is high for clock 0 and falls 5 ns
+* after the edge of clock 1.
+vensrc ensrc 0 pwl(0 0 0.5u 0 0.502u {vddd})
+rensrc ensrc enlogic 1k
+xenup vddd vdda 0 enlogic en enb level_up
 vclksrc clksrc 0 pulse(0 {vddd} 1u 2n 2n 4.998u 10u)
 rclksrc clksrc clklogic 1k
-xclkup vddd vdda 0 clklogic clk clkupb level_up
-vrstsrc rstsrc 0 pwl(0 {vddd} 31.005u {vddd} 31.007u 0)
+xclkup vddd vdda 0 clklogic clk clkb level_up
+vrstsrc rstsrc 0 pwl(0 {vddd} 11.005u {vddd} 11.007u 0)
 rrstsrc rstsrc rstlogic 1k
 xrstup vddd vdda 0 rstlogic rst rstb level_up
 
@@ -61,9 +68,11 @@ rd vdda d 10k
 rdb 0 db 10k
 
 * phases
-xpg vdda 0 clk rst d db p1 p1b p2 p2b p1e p2e strobe
-+ fb1 nfb1 fb2 nfb2 chop1 chop1b bit0 bit1 phase_gen
+* strobe and retime load the comparator and the ten level_sync pass gates, estimated.
+xpg vdda 0 vbp en clk rst d db p1 p1b p2 p2b p1e p2e strobe
++ fb1 nfb1 fb2 nfb2 chop1 chop1b retime bit0 bit1 phase_gen
 cstrobe strobe 0 20f
+cretime retime 0 80f
 
 * integrator1
 xint1 vdda1 0 vbp vbpc vcmi vcmo vbe0 vbe1 p1 p1b p2 p2b p1e p2e fb1 nfb1 fb2 nfb2 chop1 chop1b rst rstb v1p v1n integrator1
@@ -78,17 +87,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v1p v1n p1 vbe0 vbe1 vsup1#branch
-tran 5n 36u
+tran 5n 16u
 let out = v(v1p) - v(v1n)
 let window = v(p1)
 wrdata settle.txt out window
 
 * quantities the figure rests on
-meas tran step_v find out at=36u
-meas tran vbe0_v find v(vbe0) at=36u
+meas tran step_v find out at=16u
+meas tran vbe0_v find v(vbe0) at=16u
 let dvbe = v(vbe0) - v(vbe1)
-meas tran dvbe_v find dvbe at=36u
-meas tran i_int1_a avg vsup1#branch from=31.5u to=36u
+meas tran dvbe_v find dvbe at=16u
+meas tran i_int1_a avg vsup1#branch from=11.5u to=16u
 let i_int1_ua = -i_int1_a*1e6
 echo "step_v = $&step_v"
 echo "vbe0_v = $&vbe0_v"
