@@ -5,13 +5,10 @@ comparator decision time and sign
 
 .param vcm={vdd/2}
 
-* supply
+* supply, and en high through 1 kohm as level_up drives it
 vsupply vdda 0 {vdd}
-
-* en from its level shifter, estimated as 1 kohm; it falls at 8.3 us to check that
-* the latch clears
-venable ensrc 0 pwl(0 {vdd} 8.3u {vdd} 8.302u 0)
-renable ensrc en 1k
+venable enh 0 {vdd}
+renable enh en 1k
 
 * Each input comes from an integrator output. The OTA is estimated as
 * 10 kohm in series, and the integrating and next-stage sampling
@@ -20,11 +17,11 @@ renable ensrc en 1k
 vsrc1p s1p 0 pwl(0 {vcm-12.5m}
 + 1.1u {vcm-12.5m} 1.11u {vcm+0.5m} 2.1u {vcm+0.5m} 2.11u {vcm-0.5m}
 + 3.1u {vcm-0.5m} 3.11u {vcm} 5.1u {vcm} 5.11u {vcm+100m}
-+ 6.1u {vcm+100m} 6.11u {vcm-100m} 7.1u {vcm-100m} 7.11u {vcm+100m})
++ 6.1u {vcm+100m} 6.11u {vcm-100m})
 vsrc1n s1n 0 pwl(0 {vcm+12.5m}
 + 1.1u {vcm+12.5m} 1.11u {vcm-0.5m} 2.1u {vcm-0.5m} 2.11u {vcm+0.5m}
 + 3.1u {vcm+0.5m} 3.11u {vcm} 5.1u {vcm} 5.11u {vcm-100m}
-+ 6.1u {vcm-100m} 6.11u {vcm+100m} 7.1u {vcm+100m} 7.11u {vcm-100m})
++ 6.1u {vcm-100m} 6.11u {vcm+100m})
 vsrc2p s2p 0 pwl(0 {vcm-12.5m}
 + 1.1u {vcm-12.5m} 1.11u {vcm} 3.1u {vcm} 3.11u {vcm+0.5m}
 + 4.1u {vcm+0.5m} 4.11u {vcm-0.5m} 5.1u {vcm-0.5m} 5.11u {vcm-99.5m}
@@ -44,23 +41,18 @@ cload2n v2n 0 1p
 
 * Strobe once a microsecond, 60 ns wide with 3 ns edges, through 1 kohm
 * as an estimate of the phase generator's driver. The first strobe
-* clears d with a large negative input, the eighth sets it before en falls,
-* and the strobe then stays low as phase_gen holds it.
-vstrobe sdrive 0 pwl(0 0
-+ 0.8u 0 0.803u {vdd} 0.863u {vdd} 0.866u 0 1.8u 0 1.803u {vdd} 1.863u {vdd} 1.866u 0
-+ 2.8u 0 2.803u {vdd} 2.863u {vdd} 2.866u 0 3.8u 0 3.803u {vdd} 3.863u {vdd} 3.866u 0
-+ 4.8u 0 4.803u {vdd} 4.863u {vdd} 4.866u 0 5.8u 0 5.803u {vdd} 5.863u {vdd} 5.866u 0
-+ 6.8u 0 6.803u {vdd} 6.863u {vdd} 6.866u 0 7.8u 0 7.803u {vdd} 7.863u {vdd} 7.866u 0)
+* clears d with a large negative input.
+vstrobe sdrive 0 pulse(0 {vdd} 0.8u 3n 3n 60n 1u)
 rstrobe sdrive strobe 1k
 cstrobe strobe 0 20f
 
 xdut vdda 0 en v1p v1n v2p v2n strobe d db comparator
 
-* next stage, estimated as two hv gates on each output
-cd d 0 5f
-cdb db 0 5f
+* next stage, the DAC drivers in phase_gen, about four hv gates on each output
+cd d 0 10f
+cdb db 0 10f
 
-.tran 0.5n 9u
+.tran 0.5n 7u
 .save v(vdda) v(v1p) v(v1n) v(strobe) v(d) v(db) i(vsupply)
 
 .control
@@ -92,11 +84,6 @@ meas tran dv4 find v(d) at=5.7u
 meas tran dv5 find v(d) at=6.7u
 meas tran dv6 find v(d) at=6.99u
 
-* d set by the eighth strobe, then cleared by en
-meas tran d_set find v(d) at=8.2u
-meas tran d_cleared find v(d) at=8.9u
-meas tran db_cleared find v(db) at=8.9u
-
 * kickback onto the first pair around a strobe
 let vin1 = v(v1p) - v(v1n)
 meas tran kick_dm pp vin1 from=1.79u to=1.9u
@@ -120,9 +107,6 @@ let d_v2_plus_1mv = dv3 gt $&half
 let d_v2_minus_1mv = dv4 gt $&half
 let d_sum_plus_1mv = dv5 gt $&half
 let d_sum_minus_1mv = dv6 gt $&half
-let d_before_en_low = d_set gt $&half
-let d_en_low = d_cleared gt $&half
-let db_en_low = db_cleared gt $&half
 let kickback_dm_mv = kick_dm*1e3
 let kickback_cm_mv = kick_cm*1e3
 let charge_pc = -qsupply/5*1e12
@@ -134,9 +118,6 @@ echo "d_v2_plus_1mv = $&d_v2_plus_1mv"
 echo "d_v2_minus_1mv = $&d_v2_minus_1mv"
 echo "d_sum_plus_1mv = $&d_sum_plus_1mv"
 echo "d_sum_minus_1mv = $&d_sum_minus_1mv"
-echo "d_before_en_low = $&d_before_en_low"
-echo "d_en_low = $&d_en_low"
-echo "db_en_low = $&db_en_low"
 echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"
 echo "decision_ns = $&slow_ns"

@@ -41,9 +41,8 @@ xkeepdp d db vdda vdda sg13_hv_pmos w=1u l=0.45u
 xkeepbn db d vss vss sg13_hv_nmos w=0.5u l=0.45u
 xkeepbp db d vdda vdda sg13_hv_pmos w=1u l=0.45u
 
-* clear d while en is low
-* The strobe is held low then, so set and clear are both off. This PMOS overpowers
-* the 0.5u keeper on db, and the latch settles at d = 0.
-xhold db en vdda vdda sg13_hv_pmos w=3u l=0.45u
+* hold d low while en is low, which the phases expect
+* The strobe is low then, so this PMOS only has to overpower the keeper.
+xoff db en vdda vdda sg13_hv_pmos w=3u l=0.45u
 
 .ends comparator

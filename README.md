@@ -5,12 +5,13 @@ lietherm is a temperature-to-digital converter hard macro for IHP SG13G2 microco
 ```
  vdda --+---------------+------------------+---------------+
      ptat_ref --bias-- frontend --vbe0,vbe1-- integrator1 --v1--+-- integrator2 --v2
-     (dVBE/R loop,     (2 chopped 1 uA        (chopped OTA1,    |                   |
+     (dVBE/R loop,     (2 chopped 2 uA        (chopped OTA1,    |                   |
       start-up,         sources, 9 npn13G2,    Cs = 5 Cu,        +---> comparator <--+
       ref_ok)           DEM mux)               Cfb = Cu, CI = 3 Cu)      | d
                            ^ dem, chop              ^ d                  |
- clk --> level_up --> phase_gen -- p1 p2 p1e p2e strobe chop1 -----------+
-                           ^                               level_down -- bit0, bit1, ref_ok
+              level_sync --+ retime                 |                   |
+ clk, en, rst_int --> level_up --> phase_gen -- p1 p2 p1e p2e strobe chop1 -+
+                                                  level_down -- bit0, bit1, ref_ok
  vddd -- logic: control, sinc3 decimator -- code, done
             ^ start speed en rst_n
 ```

@@ -1,4 +1,6 @@
-# Clock path: phase_gen, level_up and level_sync
+# Clock path: the first candidate, not kept
+
+Two clock paths were built on current-starved timers, side by side. This one (92 MOS phase_gen, 6 MOS level_up, 7 MOS level_sync) met its block benches at the three corners, but every whole-converter run of it stopped with a timestep too small at the second instant after a falling clock edge: at 150.068 us in fast conversions at tt and 25 C, with and without itl4 = 40, at 320.068 us with rshunt 1e12, and at 30.07 us at the fast corner and -40 C (naming xref.enb or xcmp.tail). Its level_up held en_h through a 0.5u/1u PMOS alone, and en_h sagged by 0.3 V at each falling clock edge in those runs. chgtol 1e-15 let the fast corner at -40 C run through, at twice the time points. The other candidate (phase_gen-timers.md), whose decision latches are built to survive ngspice's restarted steps, ran a whole fast conversion at tt without a stop, so it replaced this one. The text below describes this candidate as it was measured.
 
 The phase generator times each half clock from current-starved ramps fed by the reference's PMOS bias (vbp) and makes three switching instants a half clock. Every clock edge (rising and falling) starts one half clock, and p1 and p2 alternate as before.
 
