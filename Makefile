@@ -64,7 +64,7 @@ test-rtl: build/rtl/lietherm_logic_tb.vvp
 # The fine conversions outgrow CI's time-outs, so runs by hand get forty times the minutes
 build/lietherm_long.toml: signoff/lietherm.toml
 	mkdir -p build
-	(echo 'name = "lietherm"'; echo 'patience = 40'; cat $<) > $@
+	(echo 'name = "lietherm"'; sed 's/^patience = 1$$/patience = 40/' $<) > $@
 
 convert: setup all build/lietherm_long.toml
 	signoff sim build/lietherm_long.toml convert_$(SPEED) --corner tt --at temp=$(TEMP)

@@ -26,6 +26,7 @@ EN_TIME = 2e-6
 STARTUP_ALLOWANCE = 200e-6
 BUFFER_OHMS = 3.6e3
 SUPPLY_CLOCKS = 10
+SUPPLY_STOP_CLOCK = 27
 SLOW_RAMP = 1e-3
 PRODUCT_WAIT_CLOCKS = 128
 TAIL_CLOCKS = 4
@@ -188,16 +189,16 @@ def logic_current(folder, pairs):
     return average_current(time_, -current, start, CLOCK_DELAY + LOGIC_CLOCKS * PERIOD)
 
 
-def start_run(speed, ripple, folder, tag, ramp=False):
+def start_run(speed, ripple, folder, tag, ramp=False, stop_clock=None):
     path = folder / f"converter_{tag}.sp"
-    path.write_text(deck(speed, ripple, folder, tag, ramp=ramp))
+    path.write_text(deck(speed, ripple, folder, tag, stop_clock=stop_clock, ramp=ramp))
     log = open(folder / f"converter_{tag}.log", "w")
     print(f"converter: starting {tag} ({speed}) in {folder}", flush=True)
     return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                             env=dict(os.environ, PDK="ihp-sg13g2"))
 
 
-def finish_run(process, folder, tag):
+def finish_run(process, folder, tag, need_done=True):
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     status = process.returncode
@@ -211,12 +212,12 @@ def finish_run(process, folder, tag):
     done = re.findall(r"lietherm: done code=(\d+) time_ns=(\d+)", log)
     pairs = re.findall(r"lietherm: bits=([01]{2}) time_ns=\d+", log)
     starts = re.findall(r"lietherm: clock0 speed=(\d) time_ns=(\d+)", log)
-    if not done or not starts:
+    if not starts or (need_done and not done):
         raise RuntimeError(f"run {tag}: the logic reported no finished conversion")
     data = np.loadtxt(folder / f"wave_{tag}.txt", skiprows=1, ndmin=2).T
     return {
         "cost": run_cost(log, data[0][-1]),
-        "code": int(done[0][0]),
+        "code": int(done[0][0]) if done else None,
         "pairs": pairs,
         "clock0": int(starts[0][1]) * 1e-9 - PERIOD,
         "seconds": usage.ru_utime + usage.ru_stime,
@@ -253,6 +254,26 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def supply_current(folder, began):
+    """Average supply currents over ten conversion clocks, and the logic's from its own run."""
+    # Stop once the averaged clocks have passed, since no code is needed here
+    result = finish_run(start_run("fast", False, folder, "supply", stop_clock=SUPPLY_STOP_CLOCK), folder, "supply",
+                        need_done=False)
+    start, end = result["clock0"] + PERIOD, result["clock0"] + (1 + SUPPLY_CLOCKS) * PERIOD
+    analog = average_current(result["time"], result["ivdda"], start, end)
+    digital = average_current(result["time"], result["ivddd"], start, end)
+    logic = logic_current(folder, result["pairs"])
+    report("clock0_us", result["clock0"] * 1e6)
+    report("vdda_ua", analog * 1e6)
+    report("vddd_interface_ua", digital * 1e6)
+    report("vddd_logic_ua", logic * 1e6)
+    report("cpu_s", result["seconds"])
+    for key, value in result["cost"].items():
+        report(f"{key}_per_clock", value)
+    report("wall_s", time.time() - began)
+    report("total_ua", (analog + digital + logic) * 1e6)
+
+
 def convert(mode):
     folder = Path(setting("SIGNOFF_DIR"))
     write_spiceinit(folder)
@@ -272,6 +293,10 @@ def convert(mode):
             report(f"cpu_{tag}_s", r["seconds"])
             report(f"accepted_per_clock_{tag}", r["cost"]["accepted"])
         report("shift_c", readings["ripple"] - readings["clean"])
+        return
+
+    if mode == "supply":
+        supply_current(folder, began)
         return
 
     result = finish_run(start_run(speed, False, folder, mode, ramp=ramp), folder, mode)
@@ -295,16 +320,6 @@ def convert(mode):
         report("clock0_us", result["clock0"] * 1e6)
         report("vdda_at_clock0_v", float(np.interp(result["clock0"], result["time"], result["vdda"])))
         report("error_c", reading - reading_frontend)
-    else:
-        start, end = result["clock0"] + PERIOD, result["clock0"] + (1 + SUPPLY_CLOCKS) * PERIOD
-        analog = average_current(result["time"], result["ivdda"], start, end)
-        digital = average_current(result["time"], result["ivddd"], start, end)
-        logic = logic_current(folder, result["pairs"])
-        report("vdda_ua", analog * 1e6)
-        report("vddd_interface_ua", digital * 1e6)
-        report("vddd_logic_ua", logic * 1e6)
-        report("wall_s", time.time() - began)
-        report("total_ua", (analog + digital + logic) * 1e6)
 
 
 def main():
