@@ -61,10 +61,10 @@ test-rtl: build/rtl/lietherm_logic_tb.vvp
 	vvp -n $< | tee build/rtl/lietherm_logic_tb.log
 	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/lietherm_logic_tb.log
 
-# The fine conversions outgrow CI's time-outs, so runs by hand get forty times the minutes
+# The fine conversions outgrow CI's time-outs, so runs by hand get a hundred times the minutes
 build/lietherm_long.toml: signoff/lietherm.toml
 	mkdir -p build
-	(echo 'name = "lietherm"'; sed 's/^patience = 1$$/patience = 40/' $<) > $@
+	(echo 'name = "lietherm"'; sed 's/^patience = 1$$/patience = 100/' $<) > $@
 
 convert: setup all build/lietherm_long.toml
 	signoff sim build/lietherm_long.toml convert_$(SPEED) --corner tt --at temp=$(TEMP)
