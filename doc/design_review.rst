@@ -52,15 +52,15 @@ After the first whole-converter runs, the changed parts of the plan were reviewe
    * - A fast conversion at tt costs about 20 s a clock on one idle core (2,212 accepted time points a clock, 93 % of them within 200 ns of a clock edge, in bursts at each tap of the RC delay line), so no converter row can be judged in CI.
      - serious
      - Gap delays from current-starved stages with fast edges, at most three switching instants a half clock, at most 400 MOS, lean level shifters, and the converter decks drive the shifters from dac_bridge through a buffer's output resistance.
-     - The table of time points and seconds a clock in the run-time design note, and the bench CPU table in the README from CI's run.
+     - The table of time points and seconds a clock in the run-time design note, and the bench CPU table in the README from CI's run. The budget is still missed by about four times, so the converter rows stay pending.
    * - The whole macro has no DC operating point with en low, because integrator2's set B top plate floats while both its switches are open and the latches have no defined state.
      - serious
      - While en is low, phase_gen closes every integrator switch, the comparator holds d low and every latch takes one state. The converter benches start from the operating point at the corner's supply with en low.
-     - The converter benches fail a run whose operating point needed a transient or failed its stepping, at every corner.
+     - The converter benches fail a run whose operating point needed a transient or failed its stepping, at every corner. The decks still need a 1 Tohm shunt on every node at the slow and fast corners at 25 C, which stays open.
    * - At the slow corner the logic's dem and chop reach the front end up to 2.4 ns after the clock edge, while p2e falls 1.8 ns after it, so a DEM step can move the sampled VBE by about 0.2 mV.
      - serious
      - Clocked shifters (level_sync) pass dem and chop only while retime is high, from the second switching instant, after the top plates have opened.
-     - dem_step, at tt and slow.
+     - dem_step, at tt and slow, kept as the row dem_step_shift (within 5 uV) of the project's own review configuration.
    * - The settling row is met only with an ideal bias. With 0.707 uA from ptat_ref at the slow corner the deck gives 2.10 us against 2.0 us.
      - serious
      - settling, stability_int1 and stability_int2 take ptat_ref as transistors, and settling also frontend and phase_gen. integrator1 is mended for at least 10 % margin on the schematic.
@@ -77,3 +77,7 @@ After the first whole-converter runs, the changed parts of the plan were reviewe
      - minor
      - A looser tolerance is kept only where fine readings at 25 C agree within 0.05 C.
      - The comparison in the run-time design note.
+   * - With one Cfb a side and the chopper toggled at half the decision rate, an OTA1 offset that meets Cfb only when d = 0 mixes with the bitstream down to DC, about 0.6 C at Z = 0.75 for 5 mV.
+     - serious, if it holds
+     - None yet. In this design the top plates of Cs and Cfb switch between vcmi and the summing node whatever d is, so the offset charge should be (Cs + Cfb) Vos alternating each half clock, which the sinc3 null removes.
+     - Not simulated yet. It stays on the pending list until a transistor run with an explicit offset, or convert_fine with a mismatch seed, shows it.
