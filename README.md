@@ -54,13 +54,13 @@ Run a conversion on transistors at a temperature you choose (25 C by default). I
 
     make convert TEMP=25
 
-It runs a fast conversion, which takes about an hour on one core. `make convert SPEED=fine` runs a fine one, which takes about three and a half hours.
+It runs a fine conversion, which takes about an hour of one core (FINE_TIME). `make convert SPEED=fast` runs a fast one, about 20 minutes (run 4 of the run-time design note: 1,124 s at tt and 25 C on a loaded machine). The converter benches shorten the control's wait to 8 clocks through a parameter of the logic, since their supply is settled from the start. `signoff sim signoff/lietherm.toml convert_ramp --corner tt` runs a fast conversion on a 1 ms vdda ramp with the product's wait of 128 clocks.
 
 Run the tests:
 
     make test
 
-Both commands install the Python packages they need and build what they use. `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
+Both commands install the Python packages they need and build what they use. `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: the build, the tests, and `signoff run` on both configurations, signoff/lietherm.toml (the locked rows) and signoff/review.toml (cases found in review, kept as rows of the project's own).
 
 ## Ports
 
