@@ -1,8 +1,8 @@
 Settling of integrator1 on its largest step
 * phase_gen holds every phase on until en rises, so the run starts from an operating point with
-* the reference already running. The reset clock lets the CMFB settle, then set A integrates in
-* the p1 of clock 1 with d = 1 from v1 = 0. The run stops at the falling clock edge, before p1e
-* falls, so the end of the data closes the measured window.
+* the reference already running. Two reset clocks let vcmo and the CMFB recover from that state,
+* then set A integrates in the p1 of clock 2 with d = 1 from v1 = 0. The run stops at the falling
+* clock edge, before p1e falls, so the end of the data closes the measured window.
 
 .include $ROOT/spice/ptat_ref.spice
 .include $ROOT/spice/frontend.spice
@@ -51,15 +51,15 @@ xfe vdda 0 vbp vbpc chop chopb dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 dem8
 + demb0 demb1 demb2 demb3 demb4 demb5 demb6 demb7 demb8 vbe0 vbe1 frontend
 
 * en, clock and reset from the logic at vddd through 1 kOhm with 2 ns edges
-* en rises at 0.5 us and clock k at 1 us + k*10 us. rst is high for clock 0 and falls 5 ns
-* after the edge of clock 1.
+* en rises at 0.5 us and clock k at 1 us + k*10 us. rst is high for clocks 0 and 1 and falls
+* 5 ns after the edge of clock 2.
 vensrc ensrc 0 pwl(0 0 0.5u 0 0.502u {vddd})
 rensrc ensrc enlogic 1k
 xenup vddd vdda 0 enlogic en enb level_up
 vclksrc clksrc 0 pulse(0 {vddd} 1u 2n 2n 4.998u 10u)
 rclksrc clksrc clklogic 1k
 xclkup vddd vdda 0 clklogic clk clkb level_up
-vrstsrc rstsrc 0 pwl(0 {vddd} 11.005u {vddd} 11.007u 0)
+vrstsrc rstsrc 0 pwl(0 {vddd} 21.005u {vddd} 21.007u 0)
 rrstsrc rstsrc rstlogic 1k
 xrstup vddd vdda 0 rstlogic rst rstb level_up
 
@@ -87,17 +87,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v1p v1n p1 vbe0 vbe1 vsup1#branch
-tran 5n 16u
+tran 5n 26u
 let out = v(v1p) - v(v1n)
 let window = v(p1)
 wrdata settle.txt out window
 
 * quantities the figure rests on
-meas tran step_v find out at=16u
-meas tran vbe0_v find v(vbe0) at=16u
+meas tran step_v find out at=26u
+meas tran vbe0_v find v(vbe0) at=26u
 let dvbe = v(vbe0) - v(vbe1)
-meas tran dvbe_v find dvbe at=16u
-meas tran i_int1_a avg vsup1#branch from=11.5u to=16u
+meas tran dvbe_v find dvbe at=26u
+meas tran i_int1_a avg vsup1#branch from=21.5u to=26u
 let i_int1_ua = -i_int1_a*1e6
 echo "step_v = $&step_v"
 echo "vbe0_v = $&vbe0_v"

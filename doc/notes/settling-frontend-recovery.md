@@ -26,7 +26,7 @@ Each front-end source is now two units (4u/4u and a 4u/1u cascode, 2 uA at tt), 
 
 | Figure | before | after | Run |
 |---|---|---|---|
-| settle_us, tt / slow / fast | 1.66 / 2.30 / 1.77 | 1.07 / 1.38 / 1.77 | `signoff sim signoff/lietherm.toml settling --corner C` |
+| settle_us, tt / slow / fast | 1.53 / 1.98 / 1.31 | 0.95 / 1.21 / 0.84 | `signoff sim signoff/lietherm.toml settling --corner C` |
 | settle_us, scratch deck, tt / slow / fast | 1.65 / 2.17 / 1.35 | 1.03 / 1.32 / 0.87 | scratch deck above |
 | VBE0 at 25 C, tt | 0.66817 V | 0.66758 V | the characterization deck of lietherm/characterize.py, by hand |
 | dVBE at 25 C, tt | 54.687 mV | 54.686 mV | same |
@@ -34,8 +34,8 @@ Each front-end source is now two units (4u/4u and a 4u/1u cascode, 2 uA at tt), 
 
 The batch constants in lietherm/batch_constants.json were fitted on the old front end. With them, the new front end reads 0.13 to 0.17 C higher than the old one from -40 C to 125 C at tt (an error of 0.09 to 0.21 C instead of within 0.04 C), so the constants must be fitted again by lietherm/characterize.py.
 
-At the fast corner the settling testbench gives 1.77 us with either front end. Its step is only 0.10 V, so the band is 10 uV, and after 0.8 us the error is a slow drift of about 15 uV that decays with a time constant near 1.5 us. Its source has not been traced. The row applies at the slow corner only.
+The testbench starts with phase_gen's en low, so both OTAs drive their outputs onto vcmo through the CMFB switches until en rises, and vcmo, a divider with 4 pF, takes a few microseconds to recover. With one reset clock the figures were 1.07, 1.38 and 1.77 us at tt, slow and fast (1.66, 2.30 and 1.77 us before the change), and with three reset clocks 1.18 us at slow. The testbench therefore measures the p1 of clock 2, after two reset clocks.
 
 ## Cost
 
-The settling testbench at the slow corner, run by hand from the deck that signoff writes with `rusage all` after the transient, took 5,137 accepted and 875 rejected time points and 16,493 Newton iterations (82.9 s) before the change, and 5,143, 867 and 16,644 (77.5 s) after. The scratch deck took 7,935, 253 and 19,231 before and 7,952, 258 and 19,836 after. The device count is unchanged.
+The settling testbench at the slow corner, run by hand from the deck that signoff writes with `rusage all` after the transient, took 8,103 accepted and 1,331 rejected time points and 25,414 Newton iterations (116 s) before the change, and 8,142, 1,332 and 25,671 (143 s, with a second run beside it) after. The scratch deck took 7,935, 253 and 19,231 before and 7,952, 258 and 19,836 after. The device count is unchanged.
