@@ -43,3 +43,7 @@ The fix left the other rows as they were. `signoff sim signoff/lietherm.toml BEN
 | stability_int2 pm_dm_deg, pm_cm_deg | 86.3, 66.8 | 86.5, 66.8 | 85.9, 66.6 |
 | integrator1 current (uA) | 13.6 | 9.5 | 20.3 |
 | integrator2 current (uA) | 6.0 | 4.2 | 8.8 |
+
+## Cost
+
+The settling testbench at the slow corner (`signoff sim signoff/lietherm.toml settling --corner slow`) gives 1.21 us with these three changes and without them, but the run without them takes far longer. Its waveform holds 14,066 accepted time points against 8,142, most of the excess at each clock edge (about 1,100 to 2,700 in the microsecond after an edge against about 700), and its hand copy with `rusage all` was stopped after 20 minutes of CPU time, against 143 s with the changes (8,142 accepted and 1,332 rejected time points, 25,671 Newton iterations). The extra points fall where chop1 toggles, so the old chopper gates are the likely cause. That was not separated from the other two changes.
