@@ -78,6 +78,6 @@ After the first whole-converter runs, the changed parts of the plan were reviewe
      - A looser tolerance is kept only where fine readings at 25 C agree within 0.05 C.
      - The comparison in the run-time design note.
    * - With one Cfb a side and the chopper toggled at half the decision rate, an OTA1 offset that meets Cfb only when d = 0 mixes with the bitstream down to DC, about 0.6 C at Z = 0.75 for 5 mV.
-     - serious, if it holds
-     - None yet. In this design the top plates of Cs and Cfb switch between vcmi and the summing node whatever d is, so the offset charge should be (Cs + Cfb) Vos alternating each half clock, which the sinc3 null removes.
-     - Not simulated yet. It stays on the pending list until a transistor run with an explicit offset, or convert_fine with a mismatch seed, shows it.
+     - none, the case does not hold here
+     - No change. The top plates of Cs and Cfb switch between vcmi and the summing node whatever d is, so the offset charge alternates each half clock and falls in the sinc3 null.
+     - offset_chop at tt, run by hand with the first candidate of the clock path: with 5 mV in series with one OTA1 input, the part of the offset's effect on v1 that depends on d was below 0.1 uV of equivalent dVBE for three decision patterns, against about 250 uV that the case predicts.
