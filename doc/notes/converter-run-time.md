@@ -11,6 +11,7 @@ All runs are fast conversions at tt and 25 C on one thread, started by hand from
 | 1 | first circuits (commit e31c5d9), 20 us supply ramp, 200 us | 34,528 | 14,898 | 163,238 | 468 | 20 | 1,726 | 23.4 |
 | 2 | new clock path (current-starved phase_gen, level_up, level_sync), start from the operating point with en low, shifters driven through 3.6 kOhm, 305 us, rshunt 1e12 | 43,247 | 18,070 | 253,280 | 565 | 30.5 | 1,418 | 18.5 |
 | 3 | as run 2 with the other candidate of the clock path (102 MOS phase_gen, 4 MOS level_up, 8 MOS level_sync) | 47,304 | 19,096 | 226,300 | 521 | 30.5 | 1,551 | 17.1 |
+| 5 | the committed circuits, a fine conversion at tt and 25 C, stopped at 985 us with a timestep too small in ptat_ref's npn13G2 (xq1) | 167,565 | 65,597 | 1,532,566 | 2,910 (wall, one core busy) | 98.5 | 1,701 | 29.5 |
 | 4 | the committed circuits (run 3's clock path, front end at 2 uA, DC paths with en low), a whole fast conversion to done, rshunt 1e12 | 88,293 | 34,655 | 402,680 | 1,124 | 53.5 | 1,650 | 21.0 |
 
 Run 4 gave code 7194 (Z = 0.40931) against Z = 0.40958 from the same run's front-end voltages, a reading 0.12 C below that of its front end, with clock 0 at 125 us and done at 535 us. The machine ran six to ten other simulations beside it, which accounts for most of the step from run 3's 17.1 s a clock.
@@ -36,3 +37,7 @@ Starting from the operating point at the corner's supply removed the supply ramp
 | trapezoidal integration | timestep too small at 20 us in the same npn13G2 |
 
 No looser tolerance is therefore kept, and no comparison of fine readings at two settings was needed.
+
+## Fine conversions
+
+No fine conversion has run to done on the committed circuits. Run 5, a fine conversion at tt and 25 C started by hand while CI's nine fast conversions ran beside it, stopped 98 clocks in with a timestep too small in the reference's npn13G2 (xq1), the same device that stops every looser tolerance at the reference's start-up. At its 29.5 s a clock a fine conversion with its wait (about 175 clocks) takes about 86 minutes on a loaded core, and about 60 minutes at the 21 s a clock of run 4, against the 15 minutes of the budget. The nine fast conversions of CI's run took 1,189 to 1,463 s of CPU time each (28.6 to 34.2 s a clock by ngspice's own analysis time), and each met conversion_fast.
