@@ -24,27 +24,24 @@ with S the code, k = 5, M = 106 (fine) or 26 (fast), and the batch constants alp
 
 ## Results
 
-Every figure below comes from the schematic netlists simulated on transistors at the typical corner unless the table says otherwise. No block is laid out yet, and the real-number model does not exist yet, so no figure comes from an extracted layout or from the model. Each figure names the run that made it: `signoff sim signoff/lietherm.toml BENCH --corner C` on the committed sources, or, for the converter runs that outlast CI's time-outs, the same command with longer time-outs (as `make convert` gives them).
+Every figure below comes from the schematic netlists simulated on transistors. No block is laid out yet and the real-number model does not exist yet, so no figure comes from an extracted layout or from the model. The table gives CI's `signoff run signoff/lietherm.toml` on commit c793199 (8 cores, one thread a run), whose circuits are those of this commit. Its settling figure comes from the testbench before it was changed to measure after two reset clocks, which gives 1.21 us at slow (`signoff sim signoff/lietherm.toml settling --corner slow`).
 
-| Row | Limit | tt | slow | fast | Run |
-|---|---|---|---|---|---|
-| startup (start_us) | at most 50 us | 3.8 | 7.1 | 5.7 | ptat_startup |
-| supply_shift (shift_c) | within 0.3 C | -0.031 | -0.021 | -0.042 | frontend_supply |
-| settling (settle_us) | at most 2 us at slow | 1.60 | 1.91 | 1.41 | settling |
-| stability_int1 (pm_dm_deg, pm_cm_deg) | at least 60, 45 deg | 95.2, 92.0 | 94.9, 92.3 | 95.6, 91.8 | stability_int1 |
-| stability_int2 (pm_dm_deg, pm_cm_deg) | at least 60, 45 deg | 86.3, 66.8 | 86.4, 66.5 | 86.0, 67.0 | stability_int2 |
-| conversion_fast (error_c) at -40, 25, 125 C | within 1.5 C | -0.43, -0.11, -0.09 | not run | not run | convert_fast, outside CI |
-| supply_current (total_ua) | at most 80 uA | 28.4 | | | supply_current, outside CI (see below) |
-| conversion_fine (error_c) | within 1.0 C | not run | | | a fine conversion takes about three and a half hours |
-| ripple_shift (shift_c) | within 0.2 C | not run | | | two fine conversions at once |
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| startup (start_us) | at most 50 us | 3.79 | 6.45 | 6.21 |
+| supply_shift (shift_c) | within 0.3 C | -0.033 | -0.026 | -0.043 |
+| settling (settle_us) | at most 2 us at slow | | 1.53 | |
+| stability_int1 (pm_dm_deg, pm_cm_deg) | at least 60, 45 deg | 99.8, 94.9 | 99.6, 95.4 | 100.1, 94.7 |
+| stability_int2 (pm_dm_deg, pm_cm_deg) | at least 60, 45 deg | 86.3, 66.8 | 86.5, 66.8 | 85.9, 66.6 |
+| conversion_fast (error_c) at -40, 25, 125 C | within 1.5 C | -0.30, -0.12, 0.25 | 0.24, -0.04, 0.08 | -0.46, -0.15, 0.27 |
+| dem_step_shift (shift_uv, signoff/review.toml) | within 5 uV | 0.01 | 0.00 | |
+| supply_current (total_ua) | at most 80 uA | not measured | | |
+| conversion_fine (error_c) | within 1.0 C | not measured | | |
+| ripple_shift (shift_c) | within 0.2 C | not measured | | |
 
-The fast conversions at tt gave codes 4931, 7188 and 12256 at -40, 25 and 125 C, that is Z = 0.2806, 0.4090 and 0.6973 against 0.2813, 0.4092 and 0.6976 from the same runs' front-end voltages. Their readings were -40.47, 24.90 and 124.94 C. Each took about an hour of CPU time (3939, 3933 and 3526 s).
+The fast conversions at tt gave codes 4939, 7194 and 12289 at -40, 25 and 125 C (Z = 0.2810, 0.4093 and 0.6992 against 0.2815, 0.4096 and 0.6983 from the same runs' front-end voltages). In the supply-current run the analog part drew 34.6 uA from vdda over ten conversion clocks at tt and 25 C, but the logic-only run of the synthesized netlist stopped with a timestep too small at a clock edge, so supply_current has no figure. A fine conversion costs about 30 s a clock on a loaded core, so convert_fine and ripple run out of the one minute that CI gives them. Every open row is on the pending list with its reason.
 
-The supply current at tt and 25 C is 28.0 uA from vdda over the clocks of a fast conversion, 0.01 uA from vddd into the buffer cells and level shifters of the same run, and 0.40 uA from vddd into the synthesized logic (816 sg13g2 cells) over conversion clocks 2 to 8 of its logic-only run, 28.4 uA in all. The analog part comes from the supply_current bench with longer time-outs. Its own logic-only run stopped because the averaging window ended a rounding error past the data, so the logic figure comes from the corrected deck, run by hand on the same bitstream.
-
-The rows of the model (accuracy_fine, spread_125c, resolution_fine, resolution_fast, model_agreement) and of the logic bench and flow have no bench yet. The stretch rows (ripple shift within 0.1 C, fine resolution of 0.03 C) are not measured either. Every open row is on the pending list with its reason.
-
-The batch constants come from the front end's VBE0 and dVBE at the typical corner, from -40 to 125 C in 5 C steps (`python3 -m lietherm.characterize`): alpha = 8.173, A = 757.83 C and B = -278.74 C, with a worst fit residual of 0.037 C. They are not fitted on a mismatch batch yet.
+The batch constants come from the front end's VBE0 and dVBE at the typical corner, from -40 to 125 C in 5 C steps (`python3 -m lietherm.characterize`): alpha = 8.1625, A = 757.79 C and B = -278.64 C, with a worst fit residual of 0.035 C. They are not fitted on a mismatch batch yet.
 
 ## Getting started
 
@@ -54,7 +51,7 @@ Run a conversion on transistors at a temperature you choose (25 C by default). I
 
     make convert TEMP=25
 
-It runs a fine conversion, which takes about an hour of one core (FINE_TIME). `make convert SPEED=fast` runs a fast one, about 20 minutes (run 4 of the run-time design note: 1,124 s at tt and 25 C on a loaded machine). The converter benches shorten the control's wait to 8 clocks through a parameter of the logic, since their supply is settled from the start. `signoff sim signoff/lietherm.toml convert_ramp --corner tt` runs a fast conversion on a 1 ms vdda ramp with the product's wait of 128 clocks.
+It runs a fine conversion, which takes an hour or more of one core: the one fine run at tt and 25 C cost 29.5 s a clock on a loaded core and stopped 98 clocks in with a timestep too small in the reference (design note on converter run time). `make convert SPEED=fast` runs a fast one, about 20 minutes (run 4 of the run-time design note: 1,124 s at tt and 25 C on a loaded machine). The converter benches shorten the control's wait to 8 clocks through a parameter of the logic, since their supply is settled from the start. `signoff sim signoff/lietherm.toml convert_ramp --corner tt` runs a fast conversion on a 1 ms vdda ramp with the product's wait of 128 clocks.
 
 Run the tests:
 
@@ -84,21 +81,22 @@ speed is sampled on the clock edge that starts a conversion. done rises two cloc
 
 ## Bench CPU time
 
-The table gives the time of each bench in CI's run of `signoff run` on commit 8337ea5 (8 cores, one thread a run), read from the start and end of each run's files. Every run is single-threaded, so its CPU time is at most its wall time. The converter benches do not finish within their 10-minute time-outs, so their rows stay pending.
+The table gives the time of each bench in CI's `signoff run` on commit c793199 (8 cores, one thread a run, nine to eleven runs at once), read from the start and end of each run's files. The converter benches also print their own CPU time (cpu_s).
 
-| Bench | Runs | Time |
-|---|---|---|
-| convert_fine | 7 | each stopped at its 10-minute time-out |
-| convert_fast | 9 | 8 stopped at the 10-minute time-out; the fast corner at -40 C stopped after 32 s on a timestep too small in the reference's npn13G2 |
-| ripple | 1 (two ngspice processes) | stopped at the 10-minute time-out |
-| supply_current | 1 | stopped at the 10-minute time-out |
-| frontend_supply | 3 | 797 s in all, 312 s the longest |
-| settling | 1 | 117 s |
-| ptat_startup | 3 | 103 s in all |
-| stability_int1 | 3 | 42 s in all |
-| stability_int2 | 3 | 15 s in all |
+| Bench | Runs | Wall time | CPU time |
+|---|---|---|---|
+| convert_fast | 9 | 14,780 s in all, 1,836 s the longest | 11,923 s in all (1,189 to 1,463 s a run) |
+| supply_current | 1 | 1,491 s | about 1,200 s for the conversion, then the logic-only run stopped |
+| convert_fine | 7 | 60 s each, stopped at the time-out | |
+| ripple | 1 (two ngspice processes) | 60 s, stopped at the time-out | |
+| settling | 1 | 343 s | |
+| frontend_supply | 3 | 262 s in all, 105 s the longest | |
+| ptat_startup | 3 | 48 s in all | |
+| stability_int1 | 3 | 45 s in all | |
+| stability_int2 | 3 | 20 s in all | |
+| dem_step (signoff/review.toml) | 2 | 131 s for the check | |
 
-The whole spec check took 1800 s. Outside CI, a fast conversion at tt and 25 C took 3933 s of CPU time (`signoff sim` of convert_fast with longer time-outs, run beside three other conversions and CI), about 70 s a clock over the 56 clocks it simulated. The architecture budgets 7 minutes a fine conversion, that is 2.5 s a clock. At 70 s a clock a fine conversion (about 178 clocks with the start-up wait) takes about three and a half hours. The attempts to close the gap are in the design notes.
+The spec check took 3,004 s of wall time, and all of .ci/run about 55 minutes on 8 cores, with about 240 core-minutes of simulation. On a 2-core machine that is about two hours, at CI's limit. The converter runs are the cost: the architecture budgets 5 s a clock, and they take 21 to 34 s a clock (design note on converter run time).
 
 ## Layout of the repository
 
