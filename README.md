@@ -86,7 +86,7 @@ The table gives the time of each bench in CI's `signoff run` on commit c793199 (
 | Bench | Runs | Wall time | CPU time |
 |---|---|---|---|
 | convert_fast | 9 | 14,780 s in all, 1,836 s the longest | 11,923 s in all (1,189 to 1,463 s a run) |
-| supply_current | 1 | 1,491 s | about 1,200 s for the conversion, then the logic-only run stopped |
+| supply_current | 1 | 1,491 s: 806 s for the conversion, then the logic-only run until it stopped | |
 | convert_fine | 7 | 60 s each, stopped at the time-out | |
 | ripple | 1 (two ngspice processes) | 60 s, stopped at the time-out | |
 | settling | 1 | 343 s | |
@@ -96,7 +96,7 @@ The table gives the time of each bench in CI's `signoff run` on commit c793199 (
 | stability_int2 | 3 | 20 s in all | |
 | dem_step (signoff/review.toml) | 2 | 131 s for the check | |
 
-The spec check took 3,004 s of wall time, and all of .ci/run about 55 minutes on 8 cores, with about 240 core-minutes of simulation. On a 2-core machine that is about two hours, at CI's limit. The converter runs are the cost: the architecture budgets 5 s a clock, and they take 21 to 34 s a clock (design note on converter run time).
+The spec check took 3,004 s of wall time, and all of .ci/run 53 minutes on 8 cores, with about 240 core-minutes of simulation. On a 2-core machine that is about two hours, at CI's limit. The converter runs are the cost: the architecture budgets 5 s a clock, and they take 21 to 34 s a clock (design note on converter run time).
 
 ## Layout of the repository
 
