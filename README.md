@@ -34,7 +34,7 @@ Every figure below comes from the schematic netlists simulated on transistors. N
 | stability_int1 (pm_dm_deg, pm_cm_deg) | at least 60, 45 deg | 99.8, 94.9 | 99.6, 95.4 | 100.1, 94.7 |
 | stability_int2 (pm_dm_deg, pm_cm_deg) | at least 60, 45 deg | 86.3, 66.8 | 86.5, 66.8 | 85.9, 66.6 |
 | conversion_fast (error_c) at -40, 25, 125 C | within 1.5 C | -0.30, -0.12, 0.25 | 0.24, -0.04, 0.08 | -0.46, -0.15, 0.27 |
-| dem_step_shift (shift_uv, signoff/review.toml) | within 5 uV | 0.01 | 0.00 | |
+| dem_step_shift (shift_uv, signoff/review.toml) | within 5 uV | 0.51 | 0.54 | |
 | supply_current (total_ua) | at most 80 uA | not measured | | |
 | conversion_fine (error_c) | within 1.0 C | not measured | | |
 | ripple_shift (shift_c) | within 0.2 C | not measured | | |
