@@ -29,6 +29,7 @@ SUPPLY_CLOCKS = 10
 SUPPLY_STOP_CLOCK = 27
 SLOW_RAMP = 1e-3
 PRODUCT_WAIT_CLOCKS = 128
+BENCH_WAIT_CLOCKS = 8
 TAIL_CLOCKS = 4
 LOGIC_CLOCKS = 18
 LOGIC_FIRST_CLOCK = 10
@@ -62,7 +63,7 @@ def deck(speed, ripple, folder, tag, stop_clock=None, ramp=False):
     vddd = float(setting("SIGNOFF_VDDD"))
     stop = stop_clock * PERIOD + CLOCK_DELAY if stop_clock else STARTUP_ALLOWANCE + (CLOCKS[speed] + TAIL_CLOCKS) * PERIOD
     if ramp:
-        stop += SLOW_RAMP + (PRODUCT_WAIT_CLOCKS - 8) * PERIOD
+        stop += SLOW_RAMP + (PRODUCT_WAIT_CLOCKS - BENCH_WAIT_CLOCKS) * PERIOD
     lines = [
         f"* lietherm whole converter, {speed} conversion{', with supply ripple' if ripple else ''}",
         f".include {setting('SIGNOFF_HEADER')}",
