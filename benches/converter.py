@@ -35,6 +35,12 @@ LOGIC_CLOCKS = 18
 LOGIC_FIRST_CLOCK = 10
 RIPPLE_HZ = 237e3
 RIPPLE_VPP = 0.1
+# Longest time step of the converter runs, and the instants after every clock edge at which a
+# step must end: the phase_gen timers' ends, the strobe and the gap at all corners fall in
+# 10 to 260 ns (design note on converter run time, section Tolerances).
+MAX_STEP = 50e-9
+GRID_OFFSETS = [10e-9, 20e-9, 30e-9, 40e-9, 50e-9, 60e-9, 70e-9, 80e-9, 100e-9, 120e-9, 140e-9,
+                160e-9, 180e-9, 200e-9, 230e-9, 260e-9]
 LOGIC_OUTPUTS = ["en_analog", "rst_int", "chop"] + [f"dem{i}" for i in range(8, -1, -1)] + ["done"]
 TOP_PINS = ["clk", "en_analog", "rst_int", "chop"] + [f"dem{i}" for i in range(9)]
 
@@ -72,7 +78,10 @@ def deck(speed, ripple, folder, tag, stop_clock=None, ramp=False):
         "* At -40 C the start-up stopped on a timestep too small in the reference's npn with the default gmin.",
         "* With en low the npn13G2 diodes carry no current, and the operating point failed at the",
         "* crossings of corner and temperature; 1 Tohm from every node gives them a level.",
-        ".options klu gmin=3e-12 rshunt=1e12",
+        "* About 60 nodes still sit between two off devices then, so the operating point comes from",
+        "* gmin stepping; halving gmin a step in place of the default tenth made it converge in 44 of",
+        "* 45 trial decks (design note on the converter operating point).",
+        ".options klu gmin=3e-12 rshunt=1e12 gminfactor=2",
         "",
         "* supplies, vdda settled from the start or on the slowest ramp allowed",
         f"vsupply vdda_dc 0 pwl(0 0 {SLOW_RAMP} {vdd})" if ramp else f"vsupply vdda_dc 0 {vdd}",
@@ -119,10 +128,33 @@ def deck(speed, ripple, folder, tag, stop_clock=None, ramp=False):
         "xdut vdda vddd 0 clk " + " ".join(f"{p}_l" for p in TOP_PINS[1:]) + " bit0 bit1 ref_ok lietherm_analog",
         "",
     ]
+    lines += timing_grid(stop) + [""]
     waves = "v(xdut.vbe0) v(xdut.vbe1) i(vsupply) i(vlogic) v(vdda)"
-    lines += control(f"{waves} v(done_q)", f"tran 100n {stop} 0 250n", f"{folder}/wave_{tag}.txt {waves}",
+    lines += control(f"{waves} v(done_q)", f"tran 100n {stop} 0 {MAX_STEP:g}", f"{folder}/wave_{tag}.txt {waves}",
                      None if stop_clock else f"stop when v(done_q) > {vddd / 2}")
     return "\n".join(lines) + "\n"
+
+
+def timing_grid(stop):
+    """An unconnected PWL source whose corners are breakpoints after every clock edge.
+
+    After a clock edge ngspice lets the step grow within tens of ns, and the next phase_gen
+    event then falls inside a long step: Newton fails, and the PSP and VBIC models, which start
+    from the failed iterate, shrink the step until it is too small. The breakpoints end a step
+    at each instant where an event can fall.
+    """
+    points = [(0.0, 0.0)]
+    level = 0.0
+    edge = CLOCK_DELAY
+    while edge < stop:
+        for offset in [0.0] + GRID_OFFSETS:
+            level = 1.0 - level
+            points.append((edge + offset, level))
+        edge += PERIOD / 2
+    pairs = [f"{t:.9g} {v:g}" for t, v in points]
+    lines = ["* breakpoints after every clock edge (timing_grid in the bench script)", "vgrid grid 0 pwl("]
+    lines += ["+ " + " ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
+    return lines + ["+ )", "rgrid grid 0 1meg"]
 
 
 def control(saved, tran, wrdata, stop=None):

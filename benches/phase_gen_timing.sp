@@ -7,10 +7,9 @@ phase generator timing
 .include $ROOT/spice/level_down.spice
 .options method=gear reltol=1e-4
 
-* Keep chgtol at 1 fC. When Newton fails on a step, ngspice retries a shorter step from the
-* failed iterate, which the PSP devices take as their start, so a latch could settle in
-* either state and the fast corner ended in a timestep too small at a clock edge. The tighter
-* charge tolerance keeps the steps short enough that Newton does not fail.
+* Keep chgtol at 1 fC. With ngspice's 10 fC the comparator's latch regenerates within one
+* time step, and at the slow corner 4 of the 18 decisions on 2.5 mV came out wrong; the
+* tighter charge tolerance keeps the steps short through the regeneration.
 .options chgtol=1e-15
 
 .param vcm={vdd/2}

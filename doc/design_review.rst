@@ -56,7 +56,7 @@ After the first whole-converter runs, the changed parts of the plan were reviewe
    * - The whole macro has no DC operating point with en low, because integrator2's set B top plate floats while both its switches are open and the latches have no defined state.
      - serious
      - While en is low, phase_gen closes every integrator switch, the comparator holds d low and every latch takes one state. The converter benches start from the operating point at the corner's supply with en low.
-     - The converter benches fail a run whose operating point needed a transient or failed its stepping, at every corner. The decks still need a 1 Tohm shunt on every node at the slow and fast corners at 25 C, which stays open.
+     - The converter benches fail a run whose operating point needed a transient or failed its stepping, at every corner. The decks still need a 1 Tohm shunt on every node and a finer gmin stepping (gminfactor 2): about 60 nodes between two off devices have no level while en is low, which stays open.
    * - At the slow corner the logic's dem and chop reach the front end up to 2.4 ns after the clock edge, while p2e falls 1.8 ns after it, so a DEM step can move the sampled VBE by about 0.2 mV.
      - serious
      - Clocked shifters (level_sync) pass dem and chop only while retime is high, from the second switching instant, after the top plates have opened.
@@ -68,7 +68,7 @@ After the first whole-converter runs, the changed parts of the plan were reviewe
    * - ref_ok rises at 2.54 to 2.83 V, so on a 1 ms ramp the first conversion runs below 3.0 V and done marks its reading. A start pulse given during the wait, or with en in the same clock, is dropped, and a conversion aborted by ref_ok uses up its request.
      - serious
      - The control waits 128 clocks after ref_ok, which outlasts the slowest ramp allowed (1 ms). A start request is remembered through the wait, cleared by rst_n and the fall of the synchronized en, and set again when ref_ok aborts a conversion while en stays high.
-     - convert_ramp at tt, outside CI. The logic testbench runs each start, abort and wait sequence.
+     - convert_ramp at tt, outside CI: the first reading after a 1 ms ramp came 0.020 C below that of its own front end (run 14 of the run-time design note). The logic testbench runs each start, abort and wait sequence.
    * - A phase generator frozen while rst_int is high gives clock 0 no sampling phase, so clock 1 integrates a stale sample.
      - minor
      - phase_gen is held only while en is low and runs through the reset clock, in which rst_int only holds chop1 low.
@@ -76,7 +76,7 @@ After the first whole-converter runs, the changed parts of the plan were reviewe
    * - Two equally correct fast conversions differ by their quantization, 15 to 22 LSB rms, so a code match within 2 LSB says nothing about a looser tolerance.
      - minor
      - A looser tolerance is kept only where fine readings at 25 C agree within 0.05 C.
-     - The comparison in the run-time design note.
+     - The comparison in the run-time design note: fine readings at trtol 1 and xtrtol 3 agreed within 0.0015 C, but xtrtol 3 stopped on the supply ramp and was not kept.
    * - With one Cfb a side and the chopper toggled at half the decision rate, an OTA1 offset that meets Cfb only when d = 0 mixes with the bitstream down to DC, about 0.6 C at Z = 0.75 for 5 mV.
      - none, the case does not hold here
      - No change. The top plates of Cs and Cfb switch between vcmi and the summing node whatever d is, so the offset charge alternates each half clock and falls in the sinc3 null.

@@ -24,15 +24,14 @@ xcap2 ramp2 vss cap_cmim w=5.8u l=5.8u
 xhold1 ramp1 en vdda vdda sg13_hv_pmos w=0.5u l=0.45u
 xhold2 ramp2 en vdda vdda sg13_hv_pmos w=0.5u l=0.45u
 
-* regenerate the ramp ends, early1 and early2 low once 50 ns have passed
-* The feedback PMOS pulls the ramp to vdda once the inverter starts to switch, so each
-* edge takes a few ns. The reset NMOS overpowers it.
+* ramp ends, early1 and early2 low once 50 ns have passed
+* Plain inverters: a feedback PMOS that snapped the ramp to vdda regenerated within one
+* time step, and phase_gen_timing stopped inside that loop unless chgtol was cut tenfold.
+* The gates that follow square the slow edge up (design note on phase_gen timers).
 xe1n early1 ramp1 vss vss sg13_hv_nmos w=0.5u l=0.45u
 xe1p early1 ramp1 vdda vdda sg13_hv_pmos w=0.5u l=0.45u
-xe1f ramp1 early1 vdda vdda sg13_hv_pmos w=0.3u l=1u
 xe2n early2 ramp2 vss vss sg13_hv_nmos w=0.5u l=0.45u
 xe2p early2 ramp2 vdda vdda sg13_hv_pmos w=0.5u l=0.45u
-xe2f ramp2 early2 vdda vdda sg13_hv_pmos w=0.3u l=1u
 
 * gap timer, reset by the strobe and charged from the strobe's end
 xsrcg gapsrc vbp vdda vdda sg13_hv_pmos w=0.5u l=1u
@@ -41,10 +40,9 @@ xrstg rampg strobe vss vss sg13_hv_nmos w=1u l=0.45u
 xholdg rampg en vdda vdda sg13_hv_pmos w=0.5u l=0.45u
 xcapg rampg vss cap_cmim w=7.8u l=7.8u
 
-* regenerate, wait low once the gap has passed
+* wait low once the gap has passed, a plain inverter like early1 and early2
 xwn wait rampg vss vss sg13_hv_nmos w=1u l=0.45u
 xwp wait rampg vdda vdda sg13_hv_pmos w=1u l=0.45u
-xwf rampg wait vdda vdda sg13_hv_pmos w=0.3u l=1u
 
 * late = not(early1 and early2), high once the strobe time of this half has passed
 xlaten1 late early1 laten vss sg13_hv_nmos w=1u l=0.45u

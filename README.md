@@ -36,10 +36,10 @@ Every figure below comes from the schematic netlists simulated on transistors. N
 | conversion_fast (error_c) at -40, 25, 125 C | within 1.5 C | -0.30, -0.12, 0.25 | 0.24, -0.04, 0.08 | -0.46, -0.15, 0.27 |
 | dem_step_shift (shift_uv, signoff/review.toml) | within 5 uV | 0.51 | 0.54 | |
 | supply_current (total_ua) | at most 80 uA | not measured | | |
-| conversion_fine (error_c) | within 1.0 C | not measured | | |
+| conversion_fine (error_c) | within 1.0 C | not measured in CI (-0.06 by hand) | | |
 | ripple_shift (shift_c) | within 0.2 C | not measured | | |
 
-The fast conversions at tt gave codes 4939, 7194 and 12289 at -40, 25 and 125 C (Z = 0.2810, 0.4093 and 0.6992 against 0.2815, 0.4096 and 0.6983 from the same runs' front-end voltages). In the supply-current run the analog part drew 34.6 uA from vdda over ten conversion clocks at tt and 25 C, but the logic-only run of the synthesized netlist stopped with a timestep too small at a clock edge, so supply_current has no figure. A fine conversion costs about 30 s a clock on a loaded core, so convert_fine and ripple run out of the one minute that CI gives them. Every open row is on the pending list with its reason.
+The fast conversions at tt gave codes 4939, 7194 and 12289 at -40, 25 and 125 C (Z = 0.2810, 0.4093 and 0.6992 against 0.2815, 0.4096 and 0.6983 from the same runs' front-end voltages). In the supply-current run the analog part drew 34.6 uA from vdda over ten conversion clocks at tt and 25 C, but the logic-only run of the synthesized netlist stopped with a timestep too small at a clock edge, so supply_current has no figure. A fine conversion costs about 22 s a clock on a loaded core, about an hour with its wait, so convert_fine and ripple run out of the one minute that CI gives them. Run by hand at tt and 25 C, a fine conversion read 24.940 C, an error of -0.06 C (run 11 of the run-time design note), and the first fast reading after a 1 ms vdda ramp came 0.020 C below the reading of its own front-end voltages (run 14). Every open row is on the pending list with its reason.
 
 The batch constants come from the front end's VBE0 and dVBE at the typical corner, from -40 to 125 C in 5 C steps (`python3 -m lietherm.characterize`): alpha = 8.1625, A = 757.79 C and B = -278.64 C, with a worst fit residual of 0.035 C. They are not fitted on a mismatch batch yet.
 
@@ -51,7 +51,7 @@ Run a conversion on transistors at a temperature you choose (25 C by default). I
 
     make convert TEMP=25
 
-It runs a fine conversion, which takes an hour or more of one core: the one fine run at tt and 25 C cost 29.5 s a clock on a loaded core and stopped 98 clocks in with a timestep too small in the reference (design note on converter run time). `make convert SPEED=fast` runs a fast one, about 20 minutes (run 4 of the run-time design note: 1,124 s at tt and 25 C on a loaded machine). The converter benches shorten the control's wait to 8 clocks through a parameter of the logic, since their supply is settled from the start. `signoff sim signoff/lietherm.toml convert_ramp --corner tt` runs a fast conversion on a 1 ms vdda ramp with the product's wait of 128 clocks.
+It runs a fine conversion, which takes about an hour of one core: run 11 of the run-time design note took 3,840 s of CPU time at tt and 25 C on a loaded machine (22 s a clock) and read 24.940 C. `make convert SPEED=fast` runs a fast one, about 20 minutes (run 4 of the run-time design note: 1,124 s at tt and 25 C on a loaded machine). The converter benches shorten the control's wait to 8 clocks through a parameter of the logic, since their supply is settled from the start. `signoff sim signoff/lietherm.toml convert_ramp --corner tt` runs a fast conversion on a 1 ms vdda ramp with the product's wait of 128 clocks.
 
 Run the tests:
 

@@ -5,3 +5,13 @@ The converter decks start from the operating point at the corner's supply with e
 It failed at tt with vdda at 3.6 V, and in the first sign-off run of the converter benches it failed at the slow and fast corners at 25 C, where the locked rows move the temperature away from the corner's own. ngspice named ptat_ref's npn13G2 (xq1) at the initial time point. With en low the reference carries no current, so the npn13G2 diodes and the nodes between two PMOS that are both off (the cascode midpoints of the reference and the front end) are held by nothing but their junctions.
 
 The converter decks therefore set rshunt = 1e12, a 1 Tohm resistor from every node to ground. It draws at most 3.6 pA from a node, which moves the charge integrated on a summing node at 0.9 V by about 1e-5 of a fast conversion's signal charge. With it the operating point converged in all nine fast conversions of CI's sign-off run on commit c793199, the slow and fast corners at 25 C among them. A design fix in the blocks (defined levels on those nodes while en is low) was not made, and the plain operating point at 3.6 V and 25 C without the shunt still fails.
+
+## Without the snap PMOS of phase_gen
+
+With phase_gen's three snap PMOS removed (note on phase_gen timers), the operating point of the fast-conversion deck failed at the fast corner and 25 C: dynamic gmin stepping, true gmin stepping and source stepping all failed, after warnings of a singular matrix at the comparator's outn, ptat_ref's c2 and the bias mirror of integrator1. The other eight crossings of corner and temperature converged.
+
+The operating point is chaotic rather than marginal. Hand-run operating points of the nine decks (three corners, -40, 25 and 125 C) failed at one to three crossings, each time at different ones, when only rshunt (1e11 or 1e13 in place of 1e12), gmin (1e-11 or 1e-12), itl1 (1000), the solver (Sparse 1.3 in place of KLU) or the pivot tolerances changed. Comparing the solutions at tt and 25 C for rshunt 1e11, 1e12 and 1e13 showed why: about 60 nodes sit between two devices that are both off while en is low, and their levels moved with the shunt, 52 of them by more than 0.05 V and up to 0.75 V. They are the cascode midpoints of ptat_ref (c1, c2, c4, cs, no, nv, ct, co), the OTA tails, tops and bias nodes of both integrators and their CMFB, the front end's ca, cb, fs and da, and the stack midpoints of phase_gen's gates and of level_sync.
+
+In every such deck the direct Newton iteration failed and the dynamic gmin stepping decided. With gminfactor 2, which halves gmin at each step of that stepping in place of ngspice's tenth, the operating point converged in 44 of 45 decks: the nine crossings each at rshunt 1e11, 1e12 and 1e13, with Sparse 1.3 at 1e12, and with the snap PMOS put back at 1e12; it failed at tt and 125 C with the snap PMOS. gminfactor 1.5 failed in 7 of 54 decks, gminfactor 3 in 1 of 54, and pivrel 1e-6 with pivtol 1e-20 in 3 of 54. The converter decks set gminfactor 2. It changes only how the operating point is found, not the solution's accuracy or the transient.
+
+This does not give the nodes a level. That needs a DC path on each of those nodes while en is low, in ptat_ref, both integrators, the front end, phase_gen and level_sync, and it remains open (operating_point on the pending list).

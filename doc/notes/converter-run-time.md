@@ -11,8 +11,15 @@ All runs are fast conversions at tt and 25 C on one thread, started by hand from
 | 1 | first circuits (commit e31c5d9), 20 us supply ramp, 200 us | 34,528 | 14,898 | 163,238 | 468 | 20 | 1,726 | 23.4 |
 | 2 | new clock path (current-starved phase_gen, level_up, level_sync), start from the operating point with en low, shifters driven through 3.6 kOhm, 305 us, rshunt 1e12 | 43,247 | 18,070 | 253,280 | 565 | 30.5 | 1,418 | 18.5 |
 | 3 | as run 2 with the other candidate of the clock path (102 MOS phase_gen, 4 MOS level_up, 8 MOS level_sync) | 47,304 | 19,096 | 226,300 | 521 | 30.5 | 1,551 | 17.1 |
-| 5 | the committed circuits, a fine conversion at tt and 25 C, stopped at 985 us with a timestep too small in ptat_ref's npn13G2 (xq1) | 167,565 | 65,597 | 1,532,566 | 2,910 (wall, one core busy) | 98.5 | 1,701 | 29.5 |
-| 4 | the committed circuits (run 3's clock path, front end at 2 uA, DC paths with en low), a whole fast conversion to done, rshunt 1e12 | 88,293 | 34,655 | 402,680 | 1,124 | 53.5 | 1,650 | 21.0 |
+| 4 | circuits of commit 1d05c1e (run 3's clock path, front end at 2 uA, DC paths with en low), a whole fast conversion to done, rshunt 1e12 | 88,293 | 34,655 | 402,680 | 1,124 | 53.5 | 1,650 | 21.0 |
+| 5 | circuits of commit 1d05c1e, a fine conversion at tt and 25 C, stopped at 985 us with a timestep too small in ptat_ref's npn13G2 (xq1) | 167,565 | 65,597 | 1,532,566 | 2,910 (wall, one core busy) | 98.5 | 1,701 | 29.5 |
+| 6 | circuits of commit 1d05c1e, 205 us | 30,224 | 11,945 | 136,506 | 421 | 20.5 | 1,780 | 20.5 |
+| 7 | as run 6 with a slower comparator latch and phase_gen without its snap PMOS | 33,887 | 14,003 | 155,870 | 400 | 20.5 | 1,971 | 19.5 |
+| 8 | phase_gen without its snap PMOS, xtrtol 2 | 24,712 | 10,212 | 118,561 | 311 | 20.5 | 1,457 | 15.2 |
+| 9 | phase_gen without its snap PMOS, xtrtol 3 | 21,582 | 8,985 | 107,063 | 285 | 20.5 | 1,267 | 13.9 |
+| 10 | the committed deck: phase_gen without its snap PMOS, trtol 1, breakpoint grid, 50 ns largest step | 35,478 | 12,131 | 148,977 | 410 | 20.5 | 2,058 | 20.0 |
+
+Runs 6 to 10 stop 205 us into a fast conversion (20.5 clocks), and count their accepted points a clock in conversion clocks 1 to 6; their CPU seconds are over the whole run, with four to seven other simulations on the machine.
 
 Run 4 gave code 7194 (Z = 0.40931) against Z = 0.40958 from the same run's front-end voltages, a reading 0.12 C below that of its front end, with clock 0 at 125 us and done at 535 us. The machine ran six to ten other simulations beside it, which accounts for most of the step from run 3's 17.1 s a clock.
 
@@ -36,8 +43,47 @@ Starting from the operating point at the corner's supply removed the supply ramp
 | xtrtol 7 | timestep too small at 25 us in the same npn13G2 |
 | trapezoidal integration | timestep too small at 20 us in the same npn13G2 |
 
-No looser tolerance is therefore kept, and no comparison of fine readings at two settings was needed.
+Those runs kept the deck's 250 ns largest step. Runs 8 and 9 show that xtrtol 2 and 3 do cut the points a clock by 18 and 29 %; the next section shows why they were not kept.
+
+## Tolerances
+
+ngspice sets trtol to 1 whenever a deck holds XSPICE devices (it prints "Reducing trtol to 1 for xspice 'A' devices"), and the converter decks hold the d_cosim logic and its bridges, so they run at trtol 1 unless `set xtrtol=N` raises it. reltol 1e-3 is not usable: on integrator outputs near 1.6 V it resolves only about 1.6 mV, the size of the inputs that the comparator must decide.
+
+Every stop of the converter runs had the same course. After a clock edge ngspice lets the step grow quickly through the quiet stretch, so the next event of phase_gen (a timer's end, the strobe, the end of the gap) falls inside a long step; Newton fails on it, and ngspice retries a shorter step. The PSP and VBIC models compiled through OSDI start each retry from the failed iterate, so the retries fail as well, and the step falls to 3e-19 s. ngspice then names the device that last limited the step, most often ptat_ref's npn13G2 (xq1), which is a symptom and not the cause.
+
+Two changes end a step at every instant where an event can fall: a PWL source on an otherwise unused node whose corners lie 10 to 260 ns after every clock edge (ngspice takes each corner as a breakpoint), and a largest step of 50 ns in place of 250 ns.
+
+| Setting | Circuits | Run | Result |
+|---|---|---|---|
+| trtol 1, 250 ns, no grid | commit 1d05c1e, and phase_gen without snap PMOS | fine conversion at tt and 25 C | timestep too small at 985.0 us in both |
+| trtol 1, 250 ns, no grid | commit 1d05c1e, and phase_gen without snap PMOS | convert_ramp at tt | timestep too small at 373.7 us (vdda 1.23 V) in both |
+| xtrtol 3, 250 ns, no grid | phase_gen without snap PMOS | fine conversion at tt and 25 C | timestep too small at 35 us |
+| xtrtol 3, 250 ns, grid | phase_gen without snap PMOS | fine conversion at tt and 25 C | done (run 12) |
+| xtrtol 3, 250 ns, grid | phase_gen without snap PMOS | supply ramp of convert_ramp | timestep too small at 373.9 and 377.1 us in two runs |
+| xtrtol 4 and 7, 250 ns, no grid | slower comparator latch | 20-clock fast conversion | timestep too small (note on the comparator's slower latch) |
+| trtol 1, 50 ns, grid | phase_gen without snap PMOS | fine conversion, convert_ramp | done (runs 11 and 14) |
+
+The committed decks run at trtol 1 with the grid and the 50 ns step. At xtrtol 3 the fine conversion read within 0.05 C of the one at trtol 1 (runs 11 and 12), but that setting stopped on the supply ramp, so it was not kept.
 
 ## Fine conversions
 
-No fine conversion has run to done on the committed circuits. Run 5, a fine conversion at tt and 25 C started by hand while CI's nine fast conversions ran beside it, stopped 98 clocks in with a timestep too small in the reference's npn13G2 (xq1), the same device that stops every looser tolerance at the reference's start-up. At its 29.5 s a clock a fine conversion with its wait (about 175 clocks) takes about 86 minutes on a loaded core, and about 60 minutes at the 21 s a clock of run 4, against the 15 minutes of the budget. The nine fast conversions of CI's run took 1,189 to 1,463 s of CPU time each (28.6 to 34.2 s a clock by ngspice's own analysis time), and each met conversion_fast.
+All at tt and 25 C, started by hand with the environment that signoff gives a bench (`python3 benches/converter.py fine`), since convert_fine's one minute in CI does not hold one. The machine ran four to ten other simulations beside each.
+
+| Run | Deck | Code | Reading (C) | Accepted | Rejected | Newton iterations | CPU s | s a clock |
+|---|---|---|---|---|---|---|---|---|
+| 11 | run 10's deck | 487620 | 24.940 | 345,878 | 119,116 | 1,467,539 | 3,840 | 22.1 |
+| 12 | as run 11, xtrtol 3 and 250 ns | 487616 | 24.938 | 226,988 | 82,855 | 1,077,623 | 2,938 | 16.9 |
+
+Each run lasts about 1.735 ms, 173.5 clocks with the start, the wait and the read-out. Run 11 met conversion_fine's 1 C with an error of -0.06 C, and took 64 minutes of CPU time on a loaded core against the 15 minutes of the architecture's budget; runs 11 and 12 differ by 0.0015 C.
+
+## The supply ramp
+
+| Run | Deck | Code | Reading (C) | Front end (C) | Clock 0 (us) | vdda at clock 0 (V) | CPU s | Accepted a clock | s a clock |
+|---|---|---|---|---|---|---|---|---|---|
+| 14 | `signoff sim signoff/lietherm.toml convert_ramp --corner tt`, run 10's deck | 7198 | 24.993 | 25.013 | 2125 | 3.2997 | 4,009 | 1,501 | 15.9 |
+
+Run 14 read 0.020 C below its own front end. On the circuits of commit 1d05c1e and on the 250 ns step the same run stopped at 373.7 us, with vdda at 1.23 V.
+
+## What remains
+
+The committed deck costs about 2,060 accepted points and 20 s a clock in the conversion clocks (run 10), 2.6 times the budget's 800 points and four times its 5 s. Run 10 takes 16 % more points a clock than run 6, for the grid, the shorter step and phase_gen without its snap PMOS together, which were not measured apart; that is the price of runs that finish. A fine conversion therefore stays out of CI (conversion_fine, ripple_shift and model_agreement on the pending list), and the cut that remains is in the devices and switching events of the clock path (section Where the points go).

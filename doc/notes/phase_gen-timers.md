@@ -1,6 +1,6 @@
 # phase_gen: current-starved timers
 
-phase_gen times each half clock from ptat_ref's PMOS bias vbp. Three ramps are charged by 0.5u/1u PMOS on vbp, about 1 uA (PTAT), into cap_cmim: ramp1 (50 fF) while clk is high, ramp2 (50 fF) while clk is low, each reset by the other half, and rampg (91 fF), reset by the strobe and charged from the strobe's end. Each ramp feeds an inverter whose output turns on a PMOS back onto the ramp, so the ramp end becomes an edge of a few ns. early1 and early2 fall once their half has run about 50 ns, wait falls about 100 ns after the strobe.
+phase_gen times each half clock from ptat_ref's PMOS bias vbp. Three ramps are charged by 0.5u/1u PMOS on vbp, about 1 uA (PTAT), into cap_cmim: ramp1 (50 fF) while clk is high, ramp2 (50 fF) while clk is low, each reset by the other half, and rampg (91 fF), reset by the strobe and charged from the strobe's end. Each ramp feeds a plain inverter, and the gates after it square the inverter's slow edge up. early1 and early2 fall once their half has run about 50 ns, wait falls about 100 ns after the strobe.
 
 | Output | Logic |
 |---|---|
@@ -27,19 +27,29 @@ From `signoff sim signoff/lietherm.toml phase_gen_timing --corner tt` (then slow
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| gap, min and max (ns) | 141.8, 145.5 | 198.5, 202.6 | 97.9, 101.1 |
+| gap, min and max (ns) | 146.5, 150.0 | 201.8, 205.7 | 103.8, 106.7 |
 | φe ahead of φ at the fall (ns) | 2.8 | 3.2 | 2.7 |
-| strobe width (ns) | 42.7 | 62.4 | 27.3 |
-| strobe after φ fell (ns) | 0.40 | 0.46 | 0.37 |
-| retime after the strobe fell (ns) | 0.28 | 0.33 | 0.26 |
-| retime falls before the next φ (ns) | 0.32 | 0.56 | 0.10 |
-| p1 edge, 10 to 90 % (ns) | 2.81 | 3.24 | 2.76 |
-| phase_gen supply current, loads included (uA) | 1.55 | 1.33 | 1.73 |
+| strobe width (ns) | 44.9 | 64.0 | 30.0 |
+| strobe after φ fell (ns) | 0.40 | 0.45 | 0.37 |
+| retime after the strobe fell (ns) | 0.23 | 0.28 | 0.19 |
+| retime falls before the next φ (ns) | -0.52 | -0.02 | -0.92 |
+| p1 edge, 10 to 90 % (ns) | 2.82 | 3.25 | 2.79 |
+| phase_gen supply current, loads included (uA) | 2.31 | 1.88 | 2.56 |
 | decision, DAC, bit, chop and en-low errors | 0 | 0 | 0 |
+
+These are the runs of 22 December 2026 on phase_gen without its snap PMOS. With the snap PMOS the same bench gave a gap of 141.8 to 145.5 ns at tt (97.9 to 101.1 at fast, 198.5 to 202.6 at slow), retime falling 0.10 to 0.56 ns before the next φ, and 1.33 to 1.73 uA. A negative figure in the retime row means that retime falls after the next φ or φe crosses mid-supply (next section).
+
+## Ramp ends without feedback
+
+The first timers closed a loop at each ramp's end: the inverter's output turned on a 0.3u/1u PMOS back onto the ramp, which snapped the ramp to vdda within a few ns. That loop regenerates within one time step, and phase_gen_timing stopped with a timestep too small inside it unless chgtol was cut tenfold, from ngspice's 10 fC to 1 fC. The three feedback PMOS (on ramp1, ramp2 and rampg) were removed, which also takes three devices out of every converter deck. The converter runs stopped in the same way with and without them (note on converter run time, section Tolerances), so their removal is not what lets those runs finish.
+
+Without them each ramp crosses the inverter's threshold at its charging slope, about 1 uA on 50 fF, or 20 mV/ns, so early1, early2 and wait fall over several ns; the nor and nand gates after them switch once, without glitches, and their outputs keep edges of a few ns (p1's edge in the table below). The gap lengthened by about 4 ns, since wait now falls at the inverter's threshold rather than at the snap. The supply current rose by 0.55 to 0.83 uA across the corners, which fits the three inverters conducting from rail to rail for the several ns in which their ramps cross the threshold (four crossings a clock); the current was not split by device. retime now falls up to 0.9 ns after the next φ starts to rise, where it fell 0.1 to 0.6 ns before it: level_sync's write closes while φ rises, but the logic does not change dem or chop until the next clock edge, about 4.8 us later, so the values that level_sync holds are the same on both sides of that overlap.
+
+phase_gen_timing keeps chgtol at 1 fC for the comparator's latch (the deck's comment gives why).
 
 ## Device count and run cost
 
-phase_gen has 102 MOS (100 before), level_up 4 (10), level_sync 8, the comparator 24 (23). phase_gen with three level_up and ten level_sync copies has 194 MOS, against 230 for phase_gen and thirteen level_up before.
+phase_gen has 99 MOS (102 with the snap PMOS, 100 with the RC line), level_up 4 (10), level_sync 8, the comparator 24 (23). phase_gen with three level_up and ten level_sync copies has 191 MOS, against 230 for phase_gen and thirteen level_up before.
 
 rusage of phase_gen_timing at tt, run by hand on the decks that signoff wrote:
 
