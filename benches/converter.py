@@ -157,9 +157,10 @@ def timing_grid(stop):
     return lines + ["+ )", "rgrid grid 0 1meg"]
 
 
-def control(saved, tran, wrdata, stop=None):
+def control(saved, tran, wrdata, stop=None, options=None):
     """One-thread transient that saves only the given vectors and writes them out."""
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}"]
+    lines += [f"option {options}"] if options else []
     lines += [stop] if stop else []
     return lines + [tran, "rusage all", f"wrdata {wrdata}", "quit", ".endc", ".end"]
 
@@ -203,7 +204,12 @@ def logic_deck(folder, pairs):
     lines += [
         "xlogic " + " ".join(drives.get(port, f"open_{port}") for port in ports) + " lietherm_logic",
     ]
-    lines += control("i(vlogic)", f"tran 100n {stop} 0 1u", f"{folder}/wave_logic.txt i(vlogic)")
+    # Trapezoidal integration: with gear the run stopped on a timestep too small at a clock edge in
+    # CI's run and in a trial with a 50 ns largest step, where trap finished four decision patterns
+    # of four; and under trap the trapezoid sum of i(vlogic) is the charge that the integration
+    # moved, which under gear it is not (design note on the logic-only run's solver).
+    lines += control("i(vlogic)", f"tran 100n {stop} 0 1u", f"{folder}/wave_logic.txt i(vlogic)",
+                     options="method=trap")
     return "\n".join(lines) + "\n"
 
 
