@@ -61,7 +61,7 @@ Two changes end a step at every instant where an event can fall: a PWL source on
 | xtrtol 3, 250 ns, grid | phase_gen without snap PMOS | fine conversion at tt and 25 C | done (run 12) |
 | xtrtol 3, 250 ns, grid | phase_gen without snap PMOS | supply ramp of convert_ramp | timestep too small at 373.9 and 377.1 us in two runs |
 | xtrtol 4 and 7, 250 ns, no grid | slower comparator latch | 20-clock fast conversion | timestep too small (note on the comparator's slower latch) |
-| trtol 1, 50 ns, grid | phase_gen without snap PMOS | fine conversion, convert_ramp | done (runs 11 and 14) |
+| trtol 1, 50 ns, grid | phase_gen without snap PMOS | fine conversion, convert_ramp | done (runs 11, 13 and 14) |
 
 The committed decks run at trtol 1 with the grid and the 50 ns step. At xtrtol 3 the fine conversion read within 0.05 C of the one at trtol 1 (runs 11 and 12), but that setting stopped on the supply ramp, so it was not kept.
 
@@ -73,16 +73,18 @@ All at tt and 25 C, started by hand with the environment that signoff gives a be
 |---|---|---|---|---|---|---|---|---|
 | 11 | run 10's deck | 487620 | 24.940 | 345,878 | 119,116 | 1,467,539 | 3,840 | 22.1 |
 | 12 | as run 11, xtrtol 3 and 250 ns | 487616 | 24.938 | 226,988 | 82,855 | 1,077,623 | 2,938 | 16.9 |
+| 13 | the committed deck (run 11's, with gminfactor 2 for the operating point) | 487620 | 24.940 | 346,197 | 119,257 | 1,469,462 | 3,827 | 22.1 |
 
-Each run lasts about 1.735 ms, 173.5 clocks with the start, the wait and the read-out. Run 11 met conversion_fine's 1 C with an error of -0.06 C, and took 64 minutes of CPU time on a loaded core against the 15 minutes of the architecture's budget; runs 11 and 12 differ by 0.0015 C.
+Each run lasts about 1.735 ms, 173.5 clocks with the start, the wait and the read-out. Run 11 met conversion_fine's 1 C with an error of -0.06 C, and took 64 minutes of CPU time on a loaded core against the 15 minutes of the architecture's budget; runs 11 and 12 differ by 0.0015 C. Run 13 repeated run 11 on the committed deck and gave the same code; it took 83 minutes of wall time with seven to eleven other simulations on the 8-core machine.
 
 ## The supply ramp
 
 | Run | Deck | Code | Reading (C) | Front end (C) | Clock 0 (us) | vdda at clock 0 (V) | CPU s | Accepted a clock | s a clock |
 |---|---|---|---|---|---|---|---|---|---|
 | 14 | `signoff sim signoff/lietherm.toml convert_ramp --corner tt`, run 10's deck | 7198 | 24.993 | 25.013 | 2125 | 3.2997 | 4,009 | 1,501 | 15.9 |
+| 15 | the same command with gminfactor 2 | 7198 (from the log) | | | 2125 | | | | |
 
-Run 14 read 0.020 C below its own front end. On the circuits of commit 1d05c1e and on the 250 ns step the same run stopped at 373.7 us, with vdda at 1.23 V.
+Run 14 read 0.020 C below its own front end. Run 15 ran to done with the same code, but its operating point at vdda 0 V came from true gmin stepping after the dynamic stepping had failed, so the bench failed it and printed no figures; the ramp deck keeps ngspice's default gminfactor (note on the converter operating point). On the circuits of commit 1d05c1e and on the 250 ns step the same run stopped at 373.7 us, with vdda at 1.23 V.
 
 ## What remains
 
