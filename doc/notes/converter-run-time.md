@@ -17,9 +17,12 @@ All runs are fast conversions at tt and 25 C on one thread, started by hand from
 | 7 | as run 6 with a slower comparator latch and phase_gen without its snap PMOS | 33,887 | 14,003 | 155,870 | 400 | 20.5 | 1,971 | 19.5 |
 | 8 | phase_gen without its snap PMOS, xtrtol 2 | 24,712 | 10,212 | 118,561 | 311 | 20.5 | 1,457 | 15.2 |
 | 9 | phase_gen without its snap PMOS, xtrtol 3 | 21,582 | 8,985 | 107,063 | 285 | 20.5 | 1,267 | 13.9 |
-| 10 | the committed deck: phase_gen without its snap PMOS, trtol 1, breakpoint grid, 50 ns largest step | 35,478 | 12,131 | 148,977 | 410 | 20.5 | 2,058 | 20.0 |
+| 10 | phase_gen without its snap PMOS, trtol 1, breakpoint grid, 50 ns largest step | 35,478 | 12,131 | 148,977 | 410 | 20.5 | 2,058 | 20.0 |
+| 17 | the committed deck (run 10's, with gminfactor 2 for the operating point) | 35,516 | 12,155 | 149,204 | 361 | 20.5 | 2,060 | 17.6 |
+| 18 | as run 17, xtrtol 2 | 29,188 | 9,722 | 125,391 | 303 | 20.5 | 1,677 | 14.8 |
+| 19 | as run 17, xtrtol 3 | 26,103 | 8,513 | 113,021 | 281 | 20.5 | 1,490 | 13.7 |
 
-Runs 6 to 10 stop 205 us into a fast conversion (20.5 clocks), and count their accepted points a clock in conversion clocks 1 to 6; their CPU seconds are over the whole run, with four to seven other simulations on the machine.
+Runs 6 to 10 and 17 to 19 stop 205 us into a fast conversion (20.5 clocks), and count their accepted points a clock in conversion clocks 1 to 6; their CPU seconds are over the whole run, with four to seven other simulations on the machine (runs 17 to 19 ran together on 22 December 2026, user time by /usr/bin/time).
 
 Run 4 gave code 7194 (Z = 0.40931) against Z = 0.40958 from the same run's front-end voltages, a reading 0.12 C below that of its front end, with clock 0 at 125 us and done at 535 us. The machine ran six to ten other simulations beside it, which accounts for most of the step from run 3's 17.1 s a clock.
 
@@ -61,9 +64,10 @@ Two changes end a step at every instant where an event can fall: a PWL source on
 | xtrtol 3, 250 ns, grid | phase_gen without snap PMOS | fine conversion at tt and 25 C | done (run 12) |
 | xtrtol 3, 250 ns, grid | phase_gen without snap PMOS | supply ramp of convert_ramp | timestep too small at 373.9 and 377.1 us in two runs |
 | xtrtol 4 and 7, 250 ns, no grid | slower comparator latch | 20-clock fast conversion | timestep too small (note on the comparator's slower latch) |
+| xtrtol 2 and 3, 50 ns, grid | phase_gen without snap PMOS | supply ramp of convert_ramp | timestep too small at 373.9 us (vdda 1.23 V) in ptat_ref's npn13G2 (xq1) in both (runs 20 and 21) |
 | trtol 1, 50 ns, grid | phase_gen without snap PMOS | fine conversion, convert_ramp | done (runs 11, 13 and 14) |
 
-The committed decks run at trtol 1 with the grid and the 50 ns step. At xtrtol 3 the fine conversion read within 0.05 C of the one at trtol 1 (runs 11 and 12), but that setting stopped on the supply ramp, so it was not kept.
+The committed decks run at trtol 1 with the grid and the 50 ns step. At xtrtol 3 the fine conversion read within 0.05 C of the one at trtol 1 (runs 11 and 12), but that setting stopped on the supply ramp, so it was not kept. With the grid and the 50 ns step, xtrtol 2 and 3 cut the points of the conversion clocks by 19 and 28 % (runs 17 to 19), but both still stopped on the supply ramp at 373.9 us, where trtol 1 runs through; the tolerance stays at 1 until that stop at vdda 1.23 V is understood.
 
 ## Fine conversions
 
@@ -83,9 +87,10 @@ Each run lasts about 1.735 ms, 173.5 clocks with the start, the wait and the rea
 |---|---|---|---|---|---|---|---|---|---|
 | 14 | `signoff sim signoff/lietherm.toml convert_ramp --corner tt`, run 10's deck | 7198 | 24.993 | 25.013 | 2125 | 3.2997 | 4,009 | 1,501 | 15.9 |
 | 15 | the same command with gminfactor 2 | 7198 (from the log) | | | 2125 | | | | |
+| 16 | the same command on the committed deck (default gminfactor on this deck) | 7198 | 24.993 | 25.013 | 2125 | 3.2997 | 4,120 | 1,503 | 16.3 |
 
-Run 14 read 0.020 C below its own front end. Run 15 ran to done with the same code, but its operating point at vdda 0 V came from true gmin stepping after the dynamic stepping had failed, so the bench failed it and printed no figures; the ramp deck keeps ngspice's default gminfactor (note on the converter operating point). On the circuits of commit 1d05c1e and on the 250 ns step the same run stopped at 373.7 us, with vdda at 1.23 V.
+Run 14 read 0.020 C below its own front end. Run 15 ran to done with the same code, but its operating point at vdda 0 V came from true gmin stepping after the dynamic stepping had failed, so the bench failed it and printed no figures; the ramp deck keeps ngspice's default gminfactor (note on the converter operating point). Run 16 repeated run 14 on the committed deck and gave the same code and an error of -0.0195 C. On the circuits of commit 1d05c1e and on the 250 ns step the same run stopped at 373.7 us, with vdda at 1.23 V.
 
 ## What remains
 
-The committed deck costs about 2,060 accepted points and 20 s a clock in the conversion clocks (run 10), 2.6 times the budget's 800 points and four times its 5 s. Run 10 takes 16 % more points a clock than run 6, for the grid, the shorter step and phase_gen without its snap PMOS together, which were not measured apart; that is the price of runs that finish. A fine conversion therefore stays out of CI (conversion_fine, ripple_shift and model_agreement on the pending list), and the cut that remains is in the devices and switching events of the clock path (section Where the points go).
+The committed deck costs about 2,060 accepted points and 18 to 20 s a clock in the conversion clocks (runs 10 and 17), 2.6 times the budget's 800 points and four times its 5 s. Run 10 takes 16 % more points a clock than run 6, for the grid, the shorter step and phase_gen without its snap PMOS together, which were not measured apart; that is the price of runs that finish. A fine conversion therefore stays out of CI (conversion_fine, ripple_shift and model_agreement on the pending list), and the cut that remains is in the devices and switching events of the clock path (section Where the points go).
