@@ -10,7 +10,7 @@ The converter decks therefore set rshunt = 1e12, a 1 Tohm resistor from every no
 
 With phase_gen's three snap PMOS removed (note on phase_gen timers), the operating point of the fast-conversion deck failed at the fast corner and 25 C: dynamic gmin stepping, true gmin stepping and source stepping all failed, after warnings of a singular matrix at the comparator's outn, ptat_ref's c2 and the bias mirror of integrator1. The other eight crossings of corner and temperature converged.
 
-The operating point is chaotic rather than marginal. Hand-run operating points of the nine decks (three corners, -40, 25 and 125 C) failed at one to three crossings, each time at different ones, when only rshunt (1e11 or 1e13 in place of 1e12), gmin (1e-11 or 1e-12), itl1 (1000), the solver (Sparse 1.3 in place of KLU) or the pivot tolerances changed. Comparing the solutions at tt and 25 C for rshunt 1e11, 1e12 and 1e13 showed why: about 60 nodes sit between two devices that are both off while en is low, and their levels moved with the shunt, 52 of them by more than 0.05 V and up to 0.75 V. They are the cascode midpoints of ptat_ref (c1, c2, c4, cs, no, nv, ct, co), the OTA tails, tops and bias nodes of both integrators and their CMFB, the front end's ca, cb, fs and da, and the stack midpoints of phase_gen's gates and of level_sync.
+The operating point is chaotic rather than marginal. Hand-run operating points of the nine decks (three corners, -40, 25 and 125 C) failed at up to three crossings, each time at different ones, when only rshunt (1e11 or 1e13 in place of 1e12), gmin (1e-11 or 1e-12), itl1 (1000), the solver (Sparse 1.3 in place of KLU) or the pivot tolerances changed; only rshunt 1e13 converged at all nine. Comparing the solutions at tt and 25 C for rshunt 1e11, 1e12 and 1e13 showed why: about 60 nodes sit between two devices that are both off while en is low, and their levels moved with the shunt, 52 of them by more than 0.05 V and up to 0.75 V. They are the cascode midpoints of ptat_ref (c1, c2, c4, cs, no, nv, ct, co), the OTA tails, tops and bias nodes of both integrators and their CMFB, the front end's ca, cb, fs and da, and the stack midpoints of phase_gen's gates and of level_sync.
 
 In every such deck the direct Newton iteration failed and the dynamic gmin stepping decided. With gminfactor 2, which halves gmin at each step of that stepping in place of ngspice's tenth, the operating point converged in 44 of 45 decks: the nine crossings each at rshunt 1e11, 1e12 and 1e13, with Sparse 1.3 at 1e12, and with the snap PMOS put back at 1e12; it failed at tt and 125 C with the snap PMOS. gminfactor 1.5 failed in 7 of 54 decks, gminfactor 3 in 1 of 54, and pivrel 1e-6 with pivtol 1e-20 in 3 of 54. The converter decks at full supply set gminfactor 2. It changes only how the operating point is found, not the solution's accuracy or the transient. The supply-ramp deck (convert_ramp) starts with vdda at 0 V; there gminfactor 2 failed the dynamic stepping and the true gmin stepping found the point, which the bench counts as a failure (run 15 of the run-time note), while ngspice's default converged in the dynamic stepping (runs 14 and 16). That deck keeps the default.
 
