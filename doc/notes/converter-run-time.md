@@ -21,8 +21,13 @@ All runs are fast conversions at tt and 25 C on one thread, started by hand from
 | 17 | the committed deck (run 10's, with gminfactor 2 for the operating point) | 35,516 | 12,155 | 149,204 | 361 | 20.5 | 2,060 | 17.6 |
 | 18 | as run 17, xtrtol 2 | 29,188 | 9,722 | 125,391 | 303 | 20.5 | 1,677 | 14.8 |
 | 19 | as run 17, xtrtol 3 | 26,103 | 8,513 | 113,021 | 281 | 20.5 | 1,490 | 13.7 |
+| 22 | as run 17, 250 ns largest step | 32,783 | 12,200 | 144,916 | 418 | 20.5 | 1,917 | 20.4 |
+| 23 | as run 17, xtrtol 3 and 250 ns | 23,291 | 8,555 | 108,852 | 339 | 20.5 | 1,346 | 16.5 |
+| 24 | as run 17, xtrtol 5 and 250 ns | 8,081 to the stop | 2,832 | 79,538 | 142 | stopped at 95.0 us | | |
+| 25 | as run 17, xtrtol 7 and 250 ns | 5,749 to the stop | 1,979 | 57,816 | 113 | stopped at 75.05 us | | |
+| 26 | as run 17, xtrtol 7 | 5,976 to the stop | 1,754 | 54,488 | 103 | stopped at 65.05 us | | |
 
-Runs 6 to 10 and 17 to 19 stop 205 us into a fast conversion (20.5 clocks), and count their accepted points a clock in conversion clocks 1 to 6; their CPU seconds are over the whole run, with four to seven other simulations on the machine (runs 17 to 19 ran together on 22 December 2026, user time by /usr/bin/time).
+Runs 6 to 10 and 17 to 26 stop 205 us into a fast conversion (20.5 clocks), and count their accepted points a clock in conversion clocks 1 to 6 (runs 22 and 23 in clocks 1 to 7); their CPU seconds are over the whole run, with four to seven other simulations on the machine (runs 17 to 19 ran together, and runs 22 to 26 ran together, user time by /usr/bin/time). Runs 24 to 26 stopped with a timestep too small in ptat_ref's npn13G2 (xq1), 50 ns after a rising clock edge or at the edge itself.
 
 Run 4 gave code 7194 (Z = 0.40931) against Z = 0.40958 from the same run's front-end voltages, a reading 0.12 C below that of its front end, with clock 0 at 125 us and done at 535 us. The machine ran six to ten other simulations beside it, which accounts for most of the step from run 3's 17.1 s a clock.
 
