@@ -39,6 +39,10 @@ RIPPLE_VPP = 0.1
 # step must end: the phase_gen timers' ends, the strobe and the gap at all corners fall in
 # 10 to 260 ns (design note on converter run time, section Tolerances).
 MAX_STEP = 50e-9
+# Truncation tolerance at a settled supply. ngspice forces trtol 1 with XSPICE devices, and xtrtol 2
+# finished at every crossing with 18 % fewer points. On the supply ramp it stopped at vdda 1.23 V,
+# so that deck keeps trtol 1.
+XTRTOL = 2
 GRID_OFFSETS = [10e-9, 20e-9, 30e-9, 40e-9, 50e-9, 60e-9, 70e-9, 80e-9, 100e-9, 120e-9, 140e-9,
                 160e-9, 180e-9, 200e-9, 230e-9, 260e-9]
 LOGIC_OUTPUTS = ["en_analog", "rst_int", "chop"] + [f"dem{i}" for i in range(8, -1, -1)] + ["done"]
@@ -132,7 +136,7 @@ def deck(speed, ripple, folder, tag, stop_clock=None, ramp=False):
     lines += timing_grid(stop) + [""]
     waves = "v(xdut.vbe0) v(xdut.vbe1) i(vsupply) i(vlogic) v(vdda)"
     lines += control(f"{waves} v(done_q)", f"tran 100n {stop} 0 {MAX_STEP:g}", f"{folder}/wave_{tag}.txt {waves}",
-                     None if stop_clock else f"stop when v(done_q) > {vddd / 2}")
+                     None if stop_clock else f"stop when v(done_q) > {vddd / 2}", xtrtol=None if ramp else XTRTOL)
     return "\n".join(lines) + "\n"
 
 
@@ -158,9 +162,10 @@ def timing_grid(stop):
     return lines + ["+ )", "rgrid grid 0 1meg"]
 
 
-def control(saved, tran, wrdata, stop=None, options=None):
+def control(saved, tran, wrdata, stop=None, options=None, xtrtol=None):
     """One-thread transient that saves only the given vectors and writes them out."""
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}"]
+    lines += [f"set xtrtol={xtrtol}"] if xtrtol else []
     lines += [f"option {options}"] if options else []
     lines += [stop] if stop else []
     return lines + [tran, "rusage all", f"wrdata {wrdata}", "quit", ".endc", ".end"]

@@ -72,7 +72,14 @@ Two changes end a step at every instant where an event can fall: a PWL source on
 | xtrtol 2 and 3, 50 ns, grid | phase_gen without snap PMOS | supply ramp of convert_ramp | timestep too small at 373.9 us (vdda 1.23 V) in ptat_ref's npn13G2 (xq1) in both (runs 20 and 21) |
 | trtol 1, 50 ns, grid | phase_gen without snap PMOS | fine conversion, convert_ramp | done (runs 11, 13 and 14) |
 
-The committed decks run at trtol 1 with the grid and the 50 ns step. At xtrtol 3 the fine conversion read within 0.05 C of the one at trtol 1 (runs 11 and 12), but that setting stopped on the supply ramp, so it was not kept. With the grid and the 50 ns step, xtrtol 2 and 3 cut the points of the conversion clocks by 19 and 28 % (runs 17 to 19), but both still stopped on the supply ramp at 373.9 us, where trtol 1 runs through; the tolerance stays at 1 until that stop at vdda 1.23 V is understood.
+With the grid and the 50 ns step, xtrtol 2 and 3 cut the points of the conversion clocks by 19 and 28 % (runs 17 to 19), but both stopped on the supply ramp at 373.9 us, where trtol 1 runs through. The ramp deck therefore keeps trtol 1, and the decks at a settled supply (convert_fine, convert_fast, ripple and supply_current) run at xtrtol 2 with the grid and the 50 ns step. That setting was chosen from whole fast conversions at every crossing of corner and temperature, run with `signoff sim signoff/lietherm.toml convert_fast --corner C --at temp=T`, nine at a time on the 8-core machine:
+
+| Setting | Finished | Stops |
+|---|---|---|
+| xtrtol 3, 250 ns, grid | 3 of 9 (slow at 25 and 125 C, fast at 125 C), 1,183 to 1,253 accepted points a clock | timestep too small in ptat_ref's npn13G2 (xq1) at a rising clock edge or 45 ns after it, between 75 and 495 us |
+| xtrtol 2, 50 ns, grid | 9 of 9 | none |
+
+At xtrtol 2 the nine fast conversions gave the same codes as CI's run at trtol 1 on commit dec61a8 at eight crossings, and 7200 against 7198 at tt and 25 C. They took 1,475 to 1,634 accepted points a clock over the whole run against 1,793 to 2,004 in that CI run, and 741 to 848 s of CPU time each at a lowered priority beside six other simulations, against 983 to 1,330 s in CI. A fine conversion at xtrtol 2 (run 27) read within 0.002 C of run 13 at trtol 1, inside the 0.05 C that a looser tolerance must hold.
 
 ## Fine conversions
 
@@ -83,8 +90,9 @@ All at tt and 25 C, started by hand with the environment that signoff gives a be
 | 11 | run 10's deck | 487620 | 24.940 | 345,878 | 119,116 | 1,467,539 | 3,840 | 22.1 |
 | 12 | as run 11, xtrtol 3 and 250 ns | 487616 | 24.938 | 226,988 | 82,855 | 1,077,623 | 2,938 | 16.9 |
 | 13 | the committed deck (run 11's, with gminfactor 2 for the operating point) | 487620 | 24.940 | 346,197 | 119,257 | 1,469,462 | 3,827 | 22.1 |
+| 27 | as run 13, xtrtol 2 | 487616 | 24.938 | 281,859 | 94,760 | 1,225,701 | 2,755 | 15.9 |
 
-Each run lasts about 1.735 ms, 173.5 clocks with the start, the wait and the read-out. Run 11 met conversion_fine's 1 C with an error of -0.06 C, and took 64 minutes of CPU time on a loaded core against the 15 minutes of the architecture's budget; runs 11 and 12 differ by 0.0015 C. Run 13 repeated run 11 on the committed deck and gave the same code; it took 83 minutes of wall time with seven to eleven other simulations on the 8-core machine.
+Each run lasts about 1.735 ms, 173.5 clocks with the start, the wait and the read-out. Run 11 met conversion_fine's 1 C with an error of -0.06 C, and took 64 minutes of CPU time on a loaded core against the 15 minutes of the architecture's budget; runs 11 and 12 differ by 0.0015 C. Run 13 repeated run 11 on the committed deck and gave the same code; it took 83 minutes of wall time with seven to eleven other simulations on the 8-core machine. Run 27 is the deck that convert_fine now writes. It read 0.0018 C below run 13 and took 49 minutes of wall time at a lowered priority, with eight to fifteen other simulations on the machine.
 
 ## The supply ramp
 
@@ -98,4 +106,4 @@ Run 14 read 0.020 C below its own front end. Run 15 ran to done with the same co
 
 ## What remains
 
-The committed deck costs about 2,060 accepted points and 18 to 20 s a clock in the conversion clocks (runs 10 and 17), 2.6 times the budget's 800 points and four times its 5 s. Run 10 takes 16 % more points a clock than run 6, for the grid, the shorter step and phase_gen without its snap PMOS together, which were not measured apart; that is the price of runs that finish. A fine conversion therefore stays out of CI (conversion_fine, ripple_shift and model_agreement on the pending list), and the cut that remains is in the devices and switching events of the clock path (section Where the points go).
+At xtrtol 2 a fine conversion costs about 1,620 accepted points and 16 s a clock (run 27), twice the budget's 800 points and three times its 5 s. Run 10 takes 16 % more points a clock than run 6, for the grid, the shorter step and phase_gen without its snap PMOS together, which were not measured apart; that is the price of runs that finish. A fine conversion therefore stays out of CI (conversion_fine, ripple_shift and model_agreement on the pending list), and the cut that remains is in the devices and switching events of the clock path (section Where the points go).
