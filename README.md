@@ -39,7 +39,7 @@ Every figure below comes from the schematic netlists simulated on transistors. N
 | conversion_fine (error_c) | within 1.0 C | not measured in CI (-0.06 by hand) | | |
 | ripple_shift (shift_c) | within 0.2 C | not measured | | |
 
-The fast conversions at tt gave codes 4947, 7198 and 12280 at -40, 25 and 125 C (Z = 0.2815, 0.4095 and 0.6987 against 0.2815, 0.4096 and 0.6983 from the same runs' front-end voltages). supply_current's 35.66 uA is 35.33 uA from vdda and 0.0009 uA into the shifters from vddd over ten conversion clocks, and 0.33 uA for the logic alone over six clocks of its own run on the synthesized netlist. A fine conversion costs about 22 s a clock on a loaded core, about an hour with its wait, so convert_fine and ripple run out of the one minute that CI gives them. Run by hand at tt and 25 C, a fine conversion read 24.940 C, an error of -0.06 C (run 13 of the run-time design note), and the first fast reading after a 1 ms vdda ramp came 0.020 C below the reading of its own front-end voltages (runs 14 and 16). Every open row is on the pending list with its reason.
+The fast conversions at tt gave codes 4947, 7198 and 12280 at -40, 25 and 125 C (Z = 0.2815, 0.4095 and 0.6987 against 0.2815, 0.4096 and 0.6983 from the same runs' front-end voltages). supply_current's 35.66 uA is 35.33 uA from vdda and 0.0009 uA into the shifters from vddd over ten conversion clocks, and 0.33 uA for the logic alone over six clocks of its own run on the synthesized netlist. A fine conversion costs about 16 s a clock on a loaded core, about 46 minutes with its wait, so convert_fine and ripple run out of the one minute that CI gives them. Run by hand at tt and 25 C, a fine conversion read 24.938 C, an error of -0.06 C (run 27 of the run-time design note), and the first fast reading after a 1 ms vdda ramp came 0.020 C below the reading of its own front-end voltages (runs 14 and 16). Every open row is on the pending list with its reason.
 
 The batch constants come from the front end's VBE0 and dVBE at the typical corner, from -40 to 125 C in 5 C steps (`python3 -m lietherm.characterize`): alpha = 8.1625, A = 757.79 C and B = -278.64 C, with a worst fit residual of 0.035 C. They are not fitted on a mismatch batch yet.
 
@@ -51,7 +51,7 @@ Run a conversion on transistors at a temperature you choose (25 C by default). I
 
     make convert TEMP=25
 
-It runs a fine conversion, which takes about an hour of one core: run 13 of the run-time design note took 3,827 s of CPU time at tt and 25 C on a loaded machine (22 s a clock) and read 24.940 C. `make convert SPEED=fast` runs a fast one, about 20 minutes (run 4 of the run-time design note: 1,124 s at tt and 25 C on a loaded machine). The converter benches shorten the control's wait to 8 clocks through a parameter of the logic, since their supply is settled from the start. `signoff sim signoff/lietherm.toml convert_ramp --corner tt` runs a fast conversion on a 1 ms vdda ramp with the product's wait of 128 clocks.
+It runs a fine conversion, which takes about 45 minutes of one core: run 27 of the run-time design note took 2,755 s of CPU time at tt and 25 C on a loaded machine (16 s a clock) and read 24.938 C. `make convert SPEED=fast` runs a fast one, about 15 minutes (795 s of CPU time at tt and 25 C beside eight other simulations, in the section Tolerances of the run-time design note). The converter benches shorten the control's wait to 8 clocks through a parameter of the logic, since their supply is settled from the start. `signoff sim signoff/lietherm.toml convert_ramp --corner tt` runs a fast conversion on a 1 ms vdda ramp with the product's wait of 128 clocks.
 
 Run the tests:
 
