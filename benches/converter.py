@@ -164,7 +164,8 @@ def timing_grid(stop):
 
 def control(saved, tran, wrdata, stop=None, options=None, xtrtol=None):
     """One-thread transient that saves only the given vectors and writes them out."""
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}"]
+    # Write 15 digits, because at 8 two time points a few fs apart printed the same time
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", f"save {saved}"]
     lines += [f"set xtrtol={xtrtol}"] if xtrtol else []
     lines += [f"option {options}"] if options else []
     lines += [stop] if stop else []
@@ -229,7 +230,7 @@ def logic_current(folder, pairs):
     text = (folder / "converter_logic.log").read_text(errors="replace")
     if process.returncode != 0 or "simulation(s) aborted" in text:
         raise RuntimeError("the logic-only run failed:\n" + "\n".join(text.splitlines()[-20:]))
-    time_, current = np.loadtxt(folder / "wave_logic.txt", skiprows=1, ndmin=2).T
+    time_, current = distinct_times(np.loadtxt(folder / "wave_logic.txt", skiprows=1, ndmin=2).T, "logic")
     start = CLOCK_DELAY + (LOGIC_FIRST_CLOCK + 2) * PERIOD
     return average_current(time_, -current, start, CLOCK_DELAY + LOGIC_CLOCKS * PERIOD)
 
@@ -260,6 +261,7 @@ def finish_run(process, folder, tag, need_done=True):
     if not starts or (need_done and not done):
         raise RuntimeError(f"run {tag}: the logic reported no finished conversion")
     data = np.loadtxt(folder / f"wave_{tag}.txt", skiprows=1, ndmin=2).T
+    data = distinct_times(data, tag)
     return {
         "cost": run_cost(log, data[0][-1]),
         "code": int(done[0][0]) if done else None,
@@ -268,6 +270,18 @@ def finish_run(process, folder, tag, need_done=True):
         "seconds": usage.ru_utime + usage.ru_stime,
         "time": data[0], "vbe0": data[1], "vbe1": data[2], "ivdda": -data[3], "ivddd": -data[4], "vdda": data[5],
     }
+
+
+def distinct_times(data, tag):
+    """Keep the last of time points that the written digits cannot tell apart."""
+    step = np.diff(data[0])
+    if np.any(step < 0):
+        raise RuntimeError(f"run {tag}: the saved time falls back")
+    repeated = int(np.sum(step == 0))
+    if repeated:
+        print(f"converter: run {tag} wrote {repeated} time points that repeat the one before; keeping the last of each",
+              flush=True)
+    return data[:, np.append(step > 0, True)]
 
 
 def run_cost(log, stop):

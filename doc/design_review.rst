@@ -76,8 +76,8 @@ After the first whole-converter runs, the changed parts of the plan were reviewe
    * - Two equally correct fast conversions differ by their quantization, 15 to 22 LSB rms, so a code match within 2 LSB says nothing about a looser tolerance.
      - minor
      - A looser tolerance is kept only where fine readings at 25 C agree within 0.05 C.
-     - The comparison in the run-time design note: fine readings at trtol 1 and xtrtol 3 agreed within 0.0015 C, but xtrtol 3 stopped on the supply ramp and was not kept.
+     - The comparison in the run-time design note: fine readings at trtol 1 and xtrtol 2 agreed within 0.002 C (runs 13 and 27), and the decks at a settled supply run at xtrtol 2. xtrtol 3 agreed within 0.0015 C but stopped at six of nine crossings, and both stopped on the supply ramp, which keeps trtol 1.
    * - With one Cfb a side and the chopper toggled at half the decision rate, an OTA1 offset that meets Cfb only when d = 0 mixes with the bitstream down to DC, about 0.6 C at Z = 0.75 for 5 mV.
      - none, the case does not hold here
      - No change. The top plates of Cs and Cfb switch between vcmi and the summing node whatever d is, so the offset charge alternates each half clock and falls in the sinc3 null.
-     - offset_chop at tt, run by hand with the first candidate of the clock path: with 5 mV in series with one OTA1 input, the part of the offset's effect on v1 that depends on d was below 0.1 uV of equivalent dVBE for three decision patterns, against about 250 uV that the case predicts.
+     - offset_chop at tt, run by hand with the first candidate of the clock path: with 5 mV in series with one OTA1 input, the part of the offset's effect on v1 that depends on d was below 0.1 uV of equivalent dVBE for three decision patterns, against about 250 uV that the case predicts. On the current circuits that deck stops with a timestep too small at 31 us, so the case has no figure from them (offset_chop_run on the pending list).

@@ -106,3 +106,16 @@ def test_logic_spice_refuses_unknown_cells(tmp_path):
         "netnames": {"a": {"bits": [2]}}}}}))
     with pytest.raises(ValueError, match="sg13g2_nand9_1"):
         logic_spice.convert(netlist, cells, "top")
+
+
+def test_repeated_time_points_keep_the_last():
+    data = np.array([[0.0, 1e-6, 1e-6, 2e-6], [0.0, 1.0, 2.0, 3.0]])
+    kept = converter.distinct_times(data, "case")
+    assert kept[0].tolist() == [0.0, 1e-6, 2e-6]
+    assert kept[1].tolist() == [0.0, 2.0, 3.0]
+
+
+def test_time_falling_back_fails():
+    data = np.array([[0.0, 2e-6, 1e-6], [0.0, 1.0, 2.0]])
+    with pytest.raises(RuntimeError, match="falls back"):
+        converter.distinct_times(data, "case")
