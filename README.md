@@ -24,7 +24,7 @@ with S the code, k = 5, M = 106 (fine) or 26 (fast), and the batch constants alp
 
 ## Results
 
-Every figure below comes from the schematic netlists simulated on transistors. No block is laid out yet and the real-number model does not exist yet, so no figure comes from an extracted layout or from the model. The table gives CI's `signoff run signoff/lietherm.toml` on commit a21f879 (8 cores, one thread a run), whose circuits and CI benches are those of this commit.
+Every figure below comes from the schematic netlists simulated on transistors. No block is laid out yet and the real-number model does not exist yet, so no figure comes from an extracted layout or from the model. The table gives CI's `signoff run signoff/lietherm.toml` on commit 208ecc2 (8 cores, one thread a run), whose circuits and CI benches are those of this commit.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -33,13 +33,13 @@ Every figure below comes from the schematic netlists simulated on transistors. N
 | settling (settle_us) | at most 2 us at slow | | 1.35 | |
 | stability_int1 (pm_dm_deg, pm_cm_deg) | at least 60, 45 deg | 99.8, 94.9 | 99.6, 95.4 | 100.1, 94.7 |
 | stability_int2 (pm_dm_deg, pm_cm_deg) | at least 60, 45 deg | 86.3, 66.8 | 86.5, 66.8 | 85.9, 66.6 |
-| conversion_fast (error_c) at -40, 25, 125 C | within 1.5 C | -0.03, -0.02, 0.11 | 0.24, 0.13, 0.02 | -0.49, 0.10, -0.01 |
+| conversion_fast (error_c) at -40, 25, 125 C | within 1.5 C | -0.03, 0.03, 0.11 | 0.24, 0.13, 0.02 | -0.49, 0.10, -0.01 |
 | dem_step_shift (shift_uv, signoff/review.toml) | within 5 uV | -0.99 | 0.57 | |
 | supply_current (total_ua) | at most 80 uA | 35.66 | | |
 | conversion_fine (error_c) | within 1.0 C | not measured in CI (-0.06 by hand) | | |
 | ripple_shift (shift_c) | within 0.2 C | not measured | | |
 
-The fast conversions at tt gave codes 4947, 7198 and 12280 at -40, 25 and 125 C (Z = 0.2815, 0.4095 and 0.6987 against 0.2815, 0.4096 and 0.6983 from the same runs' front-end voltages). supply_current's 35.66 uA is 35.33 uA from vdda and 0.0009 uA into the shifters from vddd over ten conversion clocks, and 0.33 uA for the logic alone over six clocks of its own run on the synthesized netlist. A fine conversion costs about 16 s a clock on a loaded core, about 46 minutes with its wait, so convert_fine and ripple run out of the one minute that CI gives them. Run by hand at tt and 25 C, a fine conversion read 24.938 C, an error of -0.06 C (run 27 of the run-time design note), and the first fast reading after a 1 ms vdda ramp came 0.020 C below the reading of its own front-end voltages (runs 14 and 16). Every open row is on the pending list with its reason.
+The fast conversions at tt gave codes 4947, 7200 and 12280 at -40, 25 and 125 C (Z = 0.2815, 0.4097 and 0.6987 against 0.2815, 0.4096 and 0.6983 from the same runs' front-end voltages). supply_current's 35.66 uA is 35.33 uA from vdda and 0.0009 uA into the shifters from vddd over ten conversion clocks, and 0.33 uA for the logic alone over six clocks of its own run on the synthesized netlist. A fine conversion costs about 16 s a clock on a loaded core, about 46 minutes with its wait, so convert_fine and ripple run out of the one minute that CI gives them. Run by hand at tt and 25 C, a fine conversion read 24.938 C, an error of -0.06 C (run 27 of the run-time design note), and the first fast reading after a 1 ms vdda ramp came 0.020 C below the reading of its own front-end voltages (runs 14 and 16). Every open row is on the pending list with its reason.
 
 The batch constants come from the front end's VBE0 and dVBE at the typical corner, from -40 to 125 C in 5 C steps (`python3 -m lietherm.characterize`): alpha = 8.1625, A = 757.79 C and B = -278.64 C, with a worst fit residual of 0.035 C. They are not fitted on a mismatch batch yet.
 
@@ -81,22 +81,22 @@ speed is sampled on the clock edge that starts a conversion. done rises two cloc
 
 ## Bench CPU time
 
-The table gives the time of each bench in CI's `signoff run` on commit a21f879 (8 cores, one thread a run, nine to eleven runs at once, with two hand runs beside them), read from the start and end of each run's files. The converter benches also print their own CPU time (cpu_s).
+The table gives the time of each bench in CI's `signoff run` on commit 208ecc2 (8 cores, one thread a run, nothing else on the machine), read from the first and last files of each run. The converter benches also print their own CPU time (cpu_s).
 
 | Bench | Runs | Wall time | CPU time |
 |---|---|---|---|
-| convert_fast | 9 | 13,220 s in all, 1,660 s the longest | 11,182 s in all (1,022 to 1,366 s a run) |
-| supply_current | 1 | 1,204 s: the conversion, then the logic-only run | 629 s for the conversion |
+| convert_fast | 9 | 8,909 s in all, 1,065 s the longest | 8,869 s in all (885 to 1,059 s a run) |
+| supply_current | 1 | 845 s: the conversion, then the logic-only run | 480 s for the conversion |
 | convert_fine | 7 | 60 s each, stopped at the time-out | |
 | ripple | 1 (two ngspice processes) | 60 s, stopped at the time-out | |
-| settling | 1 | 239 s | |
-| frontend_supply | 3 | 273 s in all, 95 s the longest | |
-| ptat_startup | 3 | 34 s in all | |
-| stability_int1 | 3 | 31 s in all | |
-| stability_int2 | 3 | 10 s in all | |
-| dem_step (signoff/review.toml) | 2 | 79 s for the check | |
+| settling | 1 | 147 s | |
+| frontend_supply | 3 | 210 s in all, 80 s the longest | |
+| ptat_startup | 3 | 32 s in all | |
+| stability_int1 | 3 | 25 s in all | |
+| stability_int2 | 3 | 8 s in all | |
+| dem_step (signoff/review.toml) | 2 | 86 s for the check | |
 
-The spec check took 2,626 s of wall time, and all of .ci/run 45 minutes on 8 cores, with about 225 core-minutes of simulation. On a 2-core machine that is nearly two hours, at CI's limit. The converter runs are the cost: the architecture budgets 5 s a clock, and they take about 20 s a clock of CPU time (design note on converter run time).
+The spec check took 1,936 s of wall time, and all of .ci/run 34 minutes on 8 cores, with about 180 core-minutes of simulation, so a 2-core machine needs about 90 minutes. The converter runs are the cost: the architecture budgets 5 s a clock, and the fast conversions take 17 to 20 s a clock of CPU time at xtrtol 2 (design note on converter run time).
 
 ## Layout of the repository
 

@@ -81,7 +81,7 @@ With the grid and the 50 ns step, xtrtol 2 and 3 cut the points of the conversio
 
 gmin is not the cause of those stops. With gmin 3e-11 in place of 3e-12, whole fast conversions at xtrtol 3 and 250 ns stopped at 225.0006 us at tt and 25 C, at 75.0007 us at slow and -40 C and at 365.045 us at fast and 25 C (runs 28 to 30), against 225.001, 75.0007 and 75.0013 us with the deck's gmin.
 
-At xtrtol 2 the nine fast conversions gave the same codes as CI's run at trtol 1 on commit dec61a8 at eight crossings, and 7200 against 7198 at tt and 25 C. They took 1,475 to 1,634 accepted points a clock over the whole run against 1,793 to 2,004 in that CI run, and 741 to 848 s of CPU time each at a lowered priority beside six other simulations, against 983 to 1,330 s in CI. A fine conversion at xtrtol 2 (run 27) read within 0.002 C of run 13 at trtol 1, inside the 0.05 C that a looser tolerance must hold.
+At xtrtol 2 the nine fast conversions gave the same codes as CI's run at trtol 1 on commit dec61a8 at eight crossings, and 7200 against 7198 at tt and 25 C. They took 1,475 to 1,634 accepted points a clock over the whole run against 1,793 to 2,004 in that CI run, and 741 to 848 s of CPU time each at a lowered priority beside six other simulations, against 983 to 1,330 s in CI. A fine conversion at xtrtol 2 (run 27) read within 0.002 C of run 13 at trtol 1, inside the 0.05 C that a looser tolerance must hold. In CI's run on commit 208ecc2, with nothing else on the machine, the nine fast conversions took 885 to 1,059 s of CPU time each, 8,869 s in all, and the whole of .ci/run 34 minutes on 8 cores.
 
 ## Fine conversions
 
