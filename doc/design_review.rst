@@ -52,11 +52,11 @@ After the first whole-converter runs, the changed parts of the plan were reviewe
    * - A fast conversion at tt costs about 20 s a clock on one idle core (2,212 accepted time points a clock, 93 % of them within 200 ns of a clock edge, in bursts at each tap of the RC delay line), so no converter row can be judged in CI.
      - serious
      - Gap delays from current-starved stages with fast edges, at most three switching instants a half clock, at most 400 MOS, lean level shifters, and the converter decks drive the shifters from dac_bridge through a buffer's output resistance.
-     - The table of time points and seconds a clock in the run-time design note, and the bench CPU table in the README from CI's run. The budget is still missed by about four times, so the converter rows stay pending.
+     - The table of time points and seconds a clock in the run-time design note, and the bench CPU table in the README from CI's run. At xtrtol 2 a fine conversion takes about 16 s a clock, still three times the budget, so the fine rows stay pending; the fast conversions hold CI to 34 minutes on 8 cores.
    * - The whole macro has no DC operating point with en low, because integrator2's set B top plate floats while both its switches are open and the latches have no defined state.
      - serious
      - While en is low, phase_gen closes every integrator switch, the comparator holds d low and every latch takes one state. The converter benches start from the operating point at the corner's supply with en low.
-     - The converter benches fail a run whose operating point needed a transient or failed its stepping, at every corner. The decks still need a 1 Tohm shunt on every node and a finer gmin stepping (gminfactor 2): about 60 nodes between two off devices have no level while en is low, which stays open.
+     - The converter benches fail a run whose operating point needed a transient or failed its stepping, at every corner. The decks still need a 1 Tohm shunt on every node and a finer gmin stepping (gminfactor 2): about 60 nodes between two off devices have no level while en is low, which stays open. A trial that held about 40 of them made the operating point fail at four of nine crossings and was not kept (design note on the converter operating point).
    * - At the slow corner the logic's dem and chop reach the front end up to 2.4 ns after the clock edge, while p2e falls 1.8 ns after it, so a DEM step can move the sampled VBE by about 0.2 mV.
      - serious
      - Clocked shifters (level_sync) pass dem and chop only while retime is high, from the second switching instant, after the top plates have opened.
