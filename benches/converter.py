@@ -230,7 +230,7 @@ def logic_current(folder, pairs):
     text = (folder / "converter_logic.log").read_text(errors="replace")
     if process.returncode != 0 or "simulation(s) aborted" in text:
         raise RuntimeError("the logic-only run failed:\n" + "\n".join(text.splitlines()[-20:]))
-    time_, current = distinct_times(np.loadtxt(folder / "wave_logic.txt", skiprows=1, ndmin=2).T, "logic")
+    time_, current = load_wave(folder, "logic")
     start = CLOCK_DELAY + (LOGIC_FIRST_CLOCK + 2) * PERIOD
     return average_current(time_, -current, start, CLOCK_DELAY + LOGIC_CLOCKS * PERIOD)
 
@@ -260,8 +260,7 @@ def finish_run(process, folder, tag, need_done=True):
     starts = re.findall(r"lietherm: clock0 speed=(\d) time_ns=(\d+)", log)
     if not starts or (need_done and not done):
         raise RuntimeError(f"run {tag}: the logic reported no finished conversion")
-    data = np.loadtxt(folder / f"wave_{tag}.txt", skiprows=1, ndmin=2).T
-    data = distinct_times(data, tag)
+    data = load_wave(folder, tag)
     return {
         "cost": run_cost(log, data[0][-1]),
         "code": int(done[0][0]) if done else None,
@@ -270,6 +269,10 @@ def finish_run(process, folder, tag, need_done=True):
         "seconds": usage.ru_utime + usage.ru_stime,
         "time": data[0], "vbe0": data[1], "vbe1": data[2], "ivdda": -data[3], "ivddd": -data[4], "vdda": data[5],
     }
+
+
+def load_wave(folder, tag):
+    return distinct_times(np.loadtxt(folder / f"wave_{tag}.txt", skiprows=1, ndmin=2).T, tag)
 
 
 def distinct_times(data, tag):

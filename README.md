@@ -39,7 +39,7 @@ Every figure below comes from the schematic netlists simulated on transistors. N
 | conversion_fine (error_c) at -40, 25, 125 C | within 1.0 C | not measured in CI (-0.19, -0.06, 0.10 by hand) | | |
 | ripple_shift (shift_c) | within 0.2 C | not measured | | |
 
-The fast conversions at tt gave codes 4947, 7200 and 12280 at -40, 25 and 125 C (Z = 0.2815, 0.4097 and 0.6987 against 0.2815, 0.4096 and 0.6983 from the same runs' front-end voltages). supply_current's 35.66 uA is 35.33 uA from vdda and 0.0009 uA into the shifters from vddd over ten conversion clocks, and 0.33 uA for the logic alone over six clocks of its own run on the synthesized netlist. A fine conversion costs about 16 s a clock on a loaded core, about 46 minutes with its wait, so convert_fine and ripple run out of the one minute that CI gives them. Run by hand at tt, fine conversions read errors of -0.19, -0.06 and 0.10 C at -40, 25 and 125 C (runs 32, 27 and 31 of the run-time design note), and the first fast reading after a 1 ms vdda ramp came 0.020 C below the reading of its own front-end voltages (runs 14 and 16). Every open row is on the pending list with its reason.
+The fast conversions at tt gave codes 4947, 7200 and 12280 at -40, 25 and 125 C (Z = 0.2815, 0.4097 and 0.6987 against 0.2815, 0.4096 and 0.6983 from the same runs' front-end voltages). supply_current's 35.66 uA is 35.33 uA from vdda and 0.0009 uA into the shifters from vddd over ten conversion clocks, and 0.33 uA for the logic alone over six clocks of its own run on the synthesized netlist. A fine conversion costs 16 to 20 s a clock on a loaded core, 46 to 58 minutes with its wait, so convert_fine and ripple run out of the one minute that CI gives them. Run by hand at tt, fine conversions read errors of -0.19, -0.06 and 0.10 C at -40, 25 and 125 C (runs 32, 27 and 31 of the run-time design note), and the first fast reading after a 1 ms vdda ramp came 0.020 C below the reading of its own front-end voltages (runs 14 and 16). Every open row is on the pending list with its reason.
 
 The batch constants come from the front end's VBE0 and dVBE at the typical corner, from -40 to 125 C in 5 C steps (`python3 -m lietherm.characterize`): alpha = 8.1625, A = 757.79 C and B = -278.64 C, with a worst fit residual of 0.035 C. They are not fitted on a mismatch batch yet.
 

@@ -96,7 +96,7 @@ All at tt, and at 25 C where the deck names no other temperature, started by han
 | 31 | as run 27, at 125 C | 831961 | 125.100 | 267,604 | 88,277 | 1,143,985 | 3,007 | 17.3 |
 | 32 | as run 27, at -40 C | 334965 | -40.194 | 295,234 | 103,724 | 1,307,964 | 3,466 | 20.0 |
 
-Each run lasts about 1.735 ms, 173.5 clocks with the start, the wait and the read-out. Run 11 met conversion_fine's 1 C with an error of -0.06 C, and took 64 minutes of CPU time on a loaded core against the 15 minutes of the architecture's budget; runs 11 and 12 differ by 0.0015 C. Run 13 repeated run 11 on the committed deck and gave the same code; it took 83 minutes of wall time with seven to eleven other simulations on the 8-core machine. Run 27 is the deck that convert_fine now writes. It read 0.0018 C below run 13 and took 49 minutes of wall time at a lowered priority, with eight to fifteen other simulations on the machine. Runs 31 and 32 ran together on an otherwise idle machine and read 0.10 C above and 0.19 C below the die temperature, so conversion_fine's 1 C is met at its three temperatures by hand, in 50 and 58 minutes of CPU time.
+Each run lasts about 1.735 ms, 173.5 clocks with the start, the wait and the read-out. Run 11 met conversion_fine's 1 C with an error of -0.06 C, and took 64 minutes of CPU time on a loaded core against the 15 minutes of the architecture's budget; runs 11 and 12 differ by 0.0015 C. Run 13 repeated run 11 on the committed deck and gave the same code; it took 83 minutes of wall time with seven to eleven other simulations on the 8-core machine. Run 27 is the deck that convert_fine now writes. It read 0.0018 C below run 13 and took 49 minutes of wall time at a lowered priority, with eight to fifteen other simulations on the machine. Runs 31 and 32 ran together, with no other simulation on the machine until CI's run started in the last six minutes of run 32, and read 0.10 C above and 0.19 C below the die temperature, so conversion_fine's 1 C is met at its three temperatures by hand, in 50 and 58 minutes of CPU time.
 
 ## The supply ramp
 
