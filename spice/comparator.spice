@@ -1,16 +1,21 @@
 * StrongARM comparator with SR latch
 
-.subckt comparator vdda vss en v1p v1n v2p v2n strobe d db
+.subckt comparator vdda vss en rstb v1p v1n v2p v2n strobe d db ready
 
-* tail switch, on while strobe is high
-xtail tail strobe vss vss sg13_hv_nmos w=2u l=0.45u
+* tail switch, on while strobe is high and the integrators run
+* The rst device keeps the stage still through the wait and clock 0, where the
+* completion is forced and a strobe of reset integrators would only cost time points.
+xtail tail strobe tailr vss sg13_hv_nmos w=4u l=0.45u
+xtailr tailr rstb vss vss sg13_hv_nmos w=4u l=0.45u
 
 * summing input pairs, equal so the decision is on v1 + v2
-* 4u x 1u keeps the offset of each pair near 3 mV (1 sigma)
+* 4u x 1u keeps the offset of each pair near 3 mV (1 sigma). The minus side is 1 % wider,
+* so that the balanced inputs of reset integrators resolve to d = 0 at once rather than
+* hang in the latch; the loop's two integrators make this offset harmless.
 xin1p left v1p tail vss sg13_hv_nmos w=4u l=1u
 xin2p left v2p tail vss sg13_hv_nmos w=4u l=1u
-xin1n right v1n tail vss sg13_hv_nmos w=4u l=1u
-xin2n right v2n tail vss sg13_hv_nmos w=4u l=1u
+xin1n right v1n tail vss sg13_hv_nmos w=4.04u l=1u
+xin2n right v2n tail vss sg13_hv_nmos w=4.04u l=1u
 
 * regenerative latch
 xlatnp outp outn left vss sg13_hv_nmos w=1u l=0.45u
@@ -41,8 +46,16 @@ xkeepdp d db vdda vdda sg13_hv_pmos w=1u l=0.45u
 xkeepbn db d vss vss sg13_hv_nmos w=0.5u l=0.45u
 xkeepbp db d vdda vdda sg13_hv_pmos w=1u l=0.45u
 
-* hold d low while en is low, which the phases expect
-* The strobe is low then, so this PMOS only has to overpower the keeper.
+* hold d low while en is low or rst is high
+* The stage does not evaluate then, so these PMOS only have to overpower the keeper.
 xoff db en vdda vdda sg13_hv_pmos w=3u l=0.45u
+xrst db rstb vdda vdda sg13_hv_pmos w=3u l=0.45u
+
+* completion, both outputs apart, pulls ready low
+* ready is the foot of phase_gen's phase latch, which also forces it during rst.
+xdonep ready setb donepm vss sg13_hv_nmos w=2u l=0.45u
+xdonepn donepm outn vss vss sg13_hv_nmos w=2u l=0.45u
+xdonen ready clrb donenm vss sg13_hv_nmos w=2u l=0.45u
+xdonenp donenm outp vss vss sg13_hv_nmos w=2u l=0.45u
 
 .ends comparator

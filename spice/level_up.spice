@@ -1,17 +1,15 @@
 * Level shifter, vddd to vdda
 
-.subckt level_up vddd vdda vss in out outb
+.subckt level_up vdda vss in inb out outb
 
-* hv inverter on the vddd-level input
-* An hv PMOS with its gate at vddd still conducts, about 1.7 uA here while in is high, and
-* about 5 uA once in falls, which pulls outb to vdda in a few ns. With vddd absent it does
-* the same, which leaves out low. A longer PMOS stopped the fast corner of phase_gen_timing
-* with a timestep too small at a clock edge.
-xpulln outb in vss vss sg13_hv_nmos w=1u l=0.45u
-xpullp outb in vdda vdda sg13_hv_pmos w=0.3u l=6u
+* pull-downs driven by the logic's true and complement outputs
+* 4u against the 0.5u loads wins with 1.08 V of gate drive at -40 C, and the loads still give
+* the rising side an edge of a few ns.
+xpullb outb in vss vss sg13_hv_nmos w=4u l=0.45u
+xpull out inb vss vss sg13_hv_nmos w=4u l=0.45u
 
-* output inverter, sized for the rst load of about ten switch gates
-xoutn out outb vss vss sg13_hv_nmos w=1u l=0.45u
-xoutp out outb vdda vdda sg13_hv_pmos w=2u l=0.45u
+* cross-coupled loads, no current once the pair has switched
+xloadb outb out vdda vdda sg13_hv_pmos w=0.5u l=0.45u
+xload out outb vdda vdda sg13_hv_pmos w=0.5u l=0.45u
 
 .ends level_up

@@ -86,161 +86,6 @@ C {lab_pin.sym} 1100 130 0 0 {name=l_xint2_rst lab=rst_h}
 C {lab_pin.sym} 1100 150 0 0 {name=l_xint2_rstb lab=rst_hb}
 C {lab_pin.sym} 1300 -150 0 1 {name=l_xint2_v2p lab=v2p}
 C {lab_pin.sym} 1300 -130 0 1 {name=l_xint2_v2n lab=v2n}
-C {comparator.sym} 1600 0 0 0 {name=xcmp}
-C {lab_pin.sym} 1500 -70 0 0 {name=l_xcmp_vdda lab=vdda}
-C {lab_pin.sym} 1500 -50 0 0 {name=l_xcmp_vss lab=vss}
-C {lab_pin.sym} 1500 -30 0 0 {name=l_xcmp_en lab=en_h}
-C {lab_pin.sym} 1500 -10 0 0 {name=l_xcmp_v1p lab=v1p}
-C {lab_pin.sym} 1500 10 0 0 {name=l_xcmp_v1n lab=v1n}
-C {lab_pin.sym} 1500 30 0 0 {name=l_xcmp_v2p lab=v2p}
-C {lab_pin.sym} 1500 50 0 0 {name=l_xcmp_v2n lab=v2n}
-C {lab_pin.sym} 1500 70 0 0 {name=l_xcmp_strobe lab=strobe}
-C {lab_pin.sym} 1700 -70 0 1 {name=l_xcmp_d lab=d}
-C {lab_pin.sym} 1700 -50 0 1 {name=l_xcmp_db lab=db}
-C {phase_gen.sym} 1200 600 0 0 {name=xpg}
-C {lab_pin.sym} 1100 450 0 0 {name=l_xpg_vdda lab=vdda}
-C {lab_pin.sym} 1100 470 0 0 {name=l_xpg_vss lab=vss}
-C {lab_pin.sym} 1100 490 0 0 {name=l_xpg_vbp lab=vbp}
-C {lab_pin.sym} 1100 510 0 0 {name=l_xpg_en lab=en_h}
-C {lab_pin.sym} 1100 530 0 0 {name=l_xpg_clk lab=clk_h}
-C {lab_pin.sym} 1100 550 0 0 {name=l_xpg_rst lab=rst_h}
-C {lab_pin.sym} 1100 570 0 0 {name=l_xpg_d lab=d}
-C {lab_pin.sym} 1100 590 0 0 {name=l_xpg_db lab=db}
-C {lab_pin.sym} 1300 450 0 1 {name=l_xpg_p1 lab=p1}
-C {lab_pin.sym} 1300 470 0 1 {name=l_xpg_p1b lab=p1b}
-C {lab_pin.sym} 1300 490 0 1 {name=l_xpg_p2 lab=p2}
-C {lab_pin.sym} 1300 510 0 1 {name=l_xpg_p2b lab=p2b}
-C {lab_pin.sym} 1300 530 0 1 {name=l_xpg_p1e lab=p1e}
-C {lab_pin.sym} 1300 550 0 1 {name=l_xpg_p2e lab=p2e}
-C {lab_pin.sym} 1300 570 0 1 {name=l_xpg_strobe lab=strobe}
-C {lab_pin.sym} 1300 590 0 1 {name=l_xpg_fb1 lab=fb1}
-C {lab_pin.sym} 1300 610 0 1 {name=l_xpg_nfb1 lab=nfb1}
-C {lab_pin.sym} 1300 630 0 1 {name=l_xpg_fb2 lab=fb2}
-C {lab_pin.sym} 1300 650 0 1 {name=l_xpg_nfb2 lab=nfb2}
-C {lab_pin.sym} 1300 670 0 1 {name=l_xpg_chop1 lab=chop1}
-C {lab_pin.sym} 1300 690 0 1 {name=l_xpg_chop1b lab=chop1b}
-C {lab_pin.sym} 1300 710 0 1 {name=l_xpg_retime lab=retime}
-C {lab_pin.sym} 1300 730 0 1 {name=l_xpg_bit0 lab=bit0_h}
-C {lab_pin.sym} 1300 750 0 1 {name=l_xpg_bit1 lab=bit1_h}
-C {level_up.sym} 0 600 0 0 {name=xup_clk}
-C {lab_pin.sym} -100 570 0 0 {name=l_xup_clk_vddd lab=vddd}
-C {lab_pin.sym} -100 590 0 0 {name=l_xup_clk_vdda lab=vdda}
-C {lab_pin.sym} -100 610 0 0 {name=l_xup_clk_vss lab=vss}
-C {lab_pin.sym} -100 630 0 0 {name=l_xup_clk_in lab=clk}
-C {lab_pin.sym} 100 570 0 1 {name=l_xup_clk_out lab=clk_h}
-C {lab_pin.sym} 100 590 0 1 {name=l_xup_clk_outb lab=clk_hb}
-C {level_up.sym} 0 720 0 0 {name=xup_en}
-C {lab_pin.sym} -100 690 0 0 {name=l_xup_en_vddd lab=vddd}
-C {lab_pin.sym} -100 710 0 0 {name=l_xup_en_vdda lab=vdda}
-C {lab_pin.sym} -100 730 0 0 {name=l_xup_en_vss lab=vss}
-C {lab_pin.sym} -100 750 0 0 {name=l_xup_en_in lab=en}
-C {lab_pin.sym} 100 690 0 1 {name=l_xup_en_out lab=en_h}
-C {lab_pin.sym} 100 710 0 1 {name=l_xup_en_outb lab=en_hb}
-C {level_up.sym} 0 840 0 0 {name=xup_rst_int}
-C {lab_pin.sym} -100 810 0 0 {name=l_xup_rst_int_vddd lab=vddd}
-C {lab_pin.sym} -100 830 0 0 {name=l_xup_rst_int_vdda lab=vdda}
-C {lab_pin.sym} -100 850 0 0 {name=l_xup_rst_int_vss lab=vss}
-C {lab_pin.sym} -100 870 0 0 {name=l_xup_rst_int_in lab=rst_int}
-C {lab_pin.sym} 100 810 0 1 {name=l_xup_rst_int_out lab=rst_h}
-C {lab_pin.sym} 100 830 0 1 {name=l_xup_rst_int_outb lab=rst_hb}
-C {level_sync.sym} 0 960 0 0 {name=xup_chop}
-C {lab_pin.sym} -100 920 0 0 {name=l_xup_chop_vddd lab=vddd}
-C {lab_pin.sym} -100 940 0 0 {name=l_xup_chop_vdda lab=vdda}
-C {lab_pin.sym} -100 960 0 0 {name=l_xup_chop_vss lab=vss}
-C {lab_pin.sym} -100 980 0 0 {name=l_xup_chop_in lab=chop}
-C {lab_pin.sym} -100 1000 0 0 {name=l_xup_chop_retime lab=retime}
-C {lab_pin.sym} 100 920 0 1 {name=l_xup_chop_out lab=chop_h}
-C {lab_pin.sym} 100 940 0 1 {name=l_xup_chop_outb lab=chop_hb}
-C {level_sync.sym} 0 1080 0 0 {name=xup_dem0}
-C {lab_pin.sym} -100 1040 0 0 {name=l_xup_dem0_vddd lab=vddd}
-C {lab_pin.sym} -100 1060 0 0 {name=l_xup_dem0_vdda lab=vdda}
-C {lab_pin.sym} -100 1080 0 0 {name=l_xup_dem0_vss lab=vss}
-C {lab_pin.sym} -100 1100 0 0 {name=l_xup_dem0_in lab=dem0}
-C {lab_pin.sym} -100 1120 0 0 {name=l_xup_dem0_retime lab=retime}
-C {lab_pin.sym} 100 1040 0 1 {name=l_xup_dem0_out lab=dem_h0}
-C {lab_pin.sym} 100 1060 0 1 {name=l_xup_dem0_outb lab=demb_h0}
-C {level_sync.sym} 0 1200 0 0 {name=xup_dem1}
-C {lab_pin.sym} -100 1160 0 0 {name=l_xup_dem1_vddd lab=vddd}
-C {lab_pin.sym} -100 1180 0 0 {name=l_xup_dem1_vdda lab=vdda}
-C {lab_pin.sym} -100 1200 0 0 {name=l_xup_dem1_vss lab=vss}
-C {lab_pin.sym} -100 1220 0 0 {name=l_xup_dem1_in lab=dem1}
-C {lab_pin.sym} -100 1240 0 0 {name=l_xup_dem1_retime lab=retime}
-C {lab_pin.sym} 100 1160 0 1 {name=l_xup_dem1_out lab=dem_h1}
-C {lab_pin.sym} 100 1180 0 1 {name=l_xup_dem1_outb lab=demb_h1}
-C {level_sync.sym} 0 1320 0 0 {name=xup_dem2}
-C {lab_pin.sym} -100 1280 0 0 {name=l_xup_dem2_vddd lab=vddd}
-C {lab_pin.sym} -100 1300 0 0 {name=l_xup_dem2_vdda lab=vdda}
-C {lab_pin.sym} -100 1320 0 0 {name=l_xup_dem2_vss lab=vss}
-C {lab_pin.sym} -100 1340 0 0 {name=l_xup_dem2_in lab=dem2}
-C {lab_pin.sym} -100 1360 0 0 {name=l_xup_dem2_retime lab=retime}
-C {lab_pin.sym} 100 1280 0 1 {name=l_xup_dem2_out lab=dem_h2}
-C {lab_pin.sym} 100 1300 0 1 {name=l_xup_dem2_outb lab=demb_h2}
-C {level_sync.sym} 0 1440 0 0 {name=xup_dem3}
-C {lab_pin.sym} -100 1400 0 0 {name=l_xup_dem3_vddd lab=vddd}
-C {lab_pin.sym} -100 1420 0 0 {name=l_xup_dem3_vdda lab=vdda}
-C {lab_pin.sym} -100 1440 0 0 {name=l_xup_dem3_vss lab=vss}
-C {lab_pin.sym} -100 1460 0 0 {name=l_xup_dem3_in lab=dem3}
-C {lab_pin.sym} -100 1480 0 0 {name=l_xup_dem3_retime lab=retime}
-C {lab_pin.sym} 100 1400 0 1 {name=l_xup_dem3_out lab=dem_h3}
-C {lab_pin.sym} 100 1420 0 1 {name=l_xup_dem3_outb lab=demb_h3}
-C {level_sync.sym} 0 1560 0 0 {name=xup_dem4}
-C {lab_pin.sym} -100 1520 0 0 {name=l_xup_dem4_vddd lab=vddd}
-C {lab_pin.sym} -100 1540 0 0 {name=l_xup_dem4_vdda lab=vdda}
-C {lab_pin.sym} -100 1560 0 0 {name=l_xup_dem4_vss lab=vss}
-C {lab_pin.sym} -100 1580 0 0 {name=l_xup_dem4_in lab=dem4}
-C {lab_pin.sym} -100 1600 0 0 {name=l_xup_dem4_retime lab=retime}
-C {lab_pin.sym} 100 1520 0 1 {name=l_xup_dem4_out lab=dem_h4}
-C {lab_pin.sym} 100 1540 0 1 {name=l_xup_dem4_outb lab=demb_h4}
-C {level_sync.sym} 0 1680 0 0 {name=xup_dem5}
-C {lab_pin.sym} -100 1640 0 0 {name=l_xup_dem5_vddd lab=vddd}
-C {lab_pin.sym} -100 1660 0 0 {name=l_xup_dem5_vdda lab=vdda}
-C {lab_pin.sym} -100 1680 0 0 {name=l_xup_dem5_vss lab=vss}
-C {lab_pin.sym} -100 1700 0 0 {name=l_xup_dem5_in lab=dem5}
-C {lab_pin.sym} -100 1720 0 0 {name=l_xup_dem5_retime lab=retime}
-C {lab_pin.sym} 100 1640 0 1 {name=l_xup_dem5_out lab=dem_h5}
-C {lab_pin.sym} 100 1660 0 1 {name=l_xup_dem5_outb lab=demb_h5}
-C {level_sync.sym} 0 1800 0 0 {name=xup_dem6}
-C {lab_pin.sym} -100 1760 0 0 {name=l_xup_dem6_vddd lab=vddd}
-C {lab_pin.sym} -100 1780 0 0 {name=l_xup_dem6_vdda lab=vdda}
-C {lab_pin.sym} -100 1800 0 0 {name=l_xup_dem6_vss lab=vss}
-C {lab_pin.sym} -100 1820 0 0 {name=l_xup_dem6_in lab=dem6}
-C {lab_pin.sym} -100 1840 0 0 {name=l_xup_dem6_retime lab=retime}
-C {lab_pin.sym} 100 1760 0 1 {name=l_xup_dem6_out lab=dem_h6}
-C {lab_pin.sym} 100 1780 0 1 {name=l_xup_dem6_outb lab=demb_h6}
-C {level_sync.sym} 0 1920 0 0 {name=xup_dem7}
-C {lab_pin.sym} -100 1880 0 0 {name=l_xup_dem7_vddd lab=vddd}
-C {lab_pin.sym} -100 1900 0 0 {name=l_xup_dem7_vdda lab=vdda}
-C {lab_pin.sym} -100 1920 0 0 {name=l_xup_dem7_vss lab=vss}
-C {lab_pin.sym} -100 1940 0 0 {name=l_xup_dem7_in lab=dem7}
-C {lab_pin.sym} -100 1960 0 0 {name=l_xup_dem7_retime lab=retime}
-C {lab_pin.sym} 100 1880 0 1 {name=l_xup_dem7_out lab=dem_h7}
-C {lab_pin.sym} 100 1900 0 1 {name=l_xup_dem7_outb lab=demb_h7}
-C {level_sync.sym} 0 2040 0 0 {name=xup_dem8}
-C {lab_pin.sym} -100 2000 0 0 {name=l_xup_dem8_vddd lab=vddd}
-C {lab_pin.sym} -100 2020 0 0 {name=l_xup_dem8_vdda lab=vdda}
-C {lab_pin.sym} -100 2040 0 0 {name=l_xup_dem8_vss lab=vss}
-C {lab_pin.sym} -100 2060 0 0 {name=l_xup_dem8_in lab=dem8}
-C {lab_pin.sym} -100 2080 0 0 {name=l_xup_dem8_retime lab=retime}
-C {lab_pin.sym} 100 2000 0 1 {name=l_xup_dem8_out lab=dem_h8}
-C {lab_pin.sym} 100 2020 0 1 {name=l_xup_dem8_outb lab=demb_h8}
-C {level_down.sym} 1800 600 0 0 {name=xdown_bit0}
-C {lab_pin.sym} 1700 570 0 0 {name=l_xdown_bit0_vdda lab=vdda}
-C {lab_pin.sym} 1700 590 0 0 {name=l_xdown_bit0_vddd lab=vddd}
-C {lab_pin.sym} 1700 610 0 0 {name=l_xdown_bit0_vss lab=vss}
-C {lab_pin.sym} 1700 630 0 0 {name=l_xdown_bit0_in lab=bit0_h}
-C {lab_pin.sym} 1900 570 0 1 {name=l_xdown_bit0_out lab=bit0}
-C {level_down.sym} 1800 720 0 0 {name=xdown_bit1}
-C {lab_pin.sym} 1700 690 0 0 {name=l_xdown_bit1_vdda lab=vdda}
-C {lab_pin.sym} 1700 710 0 0 {name=l_xdown_bit1_vddd lab=vddd}
-C {lab_pin.sym} 1700 730 0 0 {name=l_xdown_bit1_vss lab=vss}
-C {lab_pin.sym} 1700 750 0 0 {name=l_xdown_bit1_in lab=bit1_h}
-C {lab_pin.sym} 1900 690 0 1 {name=l_xdown_bit1_out lab=bit1}
-C {level_down.sym} 1800 840 0 0 {name=xdown_ref_ok}
-C {lab_pin.sym} 1700 810 0 0 {name=l_xdown_ref_ok_vdda lab=vdda}
-C {lab_pin.sym} 1700 830 0 0 {name=l_xdown_ref_ok_vddd lab=vddd}
-C {lab_pin.sym} 1700 850 0 0 {name=l_xdown_ref_ok_vss lab=vss}
-C {lab_pin.sym} 1700 870 0 0 {name=l_xdown_ref_ok_in lab=ref_ok_h}
-C {lab_pin.sym} 1900 810 0 1 {name=l_xdown_ref_ok_out lab=ref_ok}
 C {capa.sym} 2200 0 0 0 {name=Cw_vbe0 value=20f}
 C {lab_pin.sym} 2200 -30 0 0 {name=l_cw_vbe0_p lab=vbe0}
 C {lab_pin.sym} 2200 30 0 0 {name=l_cw_vbe0_m lab=vss}
@@ -307,9 +152,6 @@ C {lab_pin.sym} 2200 230 0 0 {name=l_cw_chop1_m lab=vss}
 C {capa.sym} 2300 200 0 0 {name=Cw_chop1b value=10f}
 C {lab_pin.sym} 2300 170 0 0 {name=l_cw_chop1b_p lab=chop1b}
 C {lab_pin.sym} 2300 230 0 0 {name=l_cw_chop1b_m lab=vss}
-C {capa.sym} 2300 1200 0 0 {name=Cw_retime value=80f}
-C {lab_pin.sym} 2300 1170 0 0 {name=l_cw_retime_p lab=retime}
-C {lab_pin.sym} 2300 1230 0 0 {name=l_cw_retime_m lab=vss}
 C {capa.sym} 2400 200 0 0 {name=Cw_rst_h value=20f}
 C {lab_pin.sym} 2400 170 0 0 {name=l_cw_rst_h_p lab=rst_h}
 C {lab_pin.sym} 2400 230 0 0 {name=l_cw_rst_h_m lab=vss}
@@ -320,10 +162,10 @@ C {capa.sym} 2600 200 0 0 {name=Cw_strobe value=5f}
 C {lab_pin.sym} 2600 170 0 0 {name=l_cw_strobe_p lab=strobe}
 C {lab_pin.sym} 2600 230 0 0 {name=l_cw_strobe_m lab=vss}
 C {capa.sym} 2700 200 0 0 {name=Cw_d value=5f}
-C {lab_pin.sym} 2700 170 0 0 {name=l_cw_d_p lab=d}
+C {lab_pin.sym} 2700 170 0 0 {name=l_cw_d_p lab=d_h}
 C {lab_pin.sym} 2700 230 0 0 {name=l_cw_d_m lab=vss}
 C {capa.sym} 2800 200 0 0 {name=Cw_db value=5f}
-C {lab_pin.sym} 2800 170 0 0 {name=l_cw_db_p lab=db}
+C {lab_pin.sym} 2800 170 0 0 {name=l_cw_db_p lab=db_h}
 C {lab_pin.sym} 2800 230 0 0 {name=l_cw_db_m lab=vss}
 C {capa.sym} 2900 200 0 0 {name=Cw_clk_h value=10f}
 C {lab_pin.sym} 2900 170 0 0 {name=l_cw_clk_h_p lab=clk_h}
@@ -334,15 +176,6 @@ C {lab_pin.sym} 3000 230 0 0 {name=l_cw_chop_h_m lab=vss}
 C {capa.sym} 3100 200 0 0 {name=Cw_chop_hb value=15f}
 C {lab_pin.sym} 3100 170 0 0 {name=l_cw_chop_hb_p lab=chop_hb}
 C {lab_pin.sym} 3100 230 0 0 {name=l_cw_chop_hb_m lab=vss}
-C {capa.sym} 2200 300 0 0 {name=Cw_bit0_h value=10f}
-C {lab_pin.sym} 2200 270 0 0 {name=l_cw_bit0_h_p lab=bit0_h}
-C {lab_pin.sym} 2200 330 0 0 {name=l_cw_bit0_h_m lab=vss}
-C {capa.sym} 2300 300 0 0 {name=Cw_bit1_h value=10f}
-C {lab_pin.sym} 2300 270 0 0 {name=l_cw_bit1_h_p lab=bit1_h}
-C {lab_pin.sym} 2300 330 0 0 {name=l_cw_bit1_h_m lab=vss}
-C {capa.sym} 2400 300 0 0 {name=Cw_ref_ok_h value=10f}
-C {lab_pin.sym} 2400 270 0 0 {name=l_cw_ref_ok_h_p lab=ref_ok_h}
-C {lab_pin.sym} 2400 330 0 0 {name=l_cw_ref_ok_h_m lab=vss}
 C {capa.sym} 2500 300 0 0 {name=Cw_en_h value=10f}
 C {lab_pin.sym} 2500 270 0 0 {name=l_cw_en_h_p lab=en_h}
 C {lab_pin.sym} 2500 330 0 0 {name=l_cw_en_h_m lab=vss}
@@ -400,22 +233,186 @@ C {lab_pin.sym} 2200 530 0 0 {name=l_cw_demb_h7_m lab=vss}
 C {capa.sym} 2300 500 0 0 {name=Cw_demb_h8 value=15f}
 C {lab_pin.sym} 2300 470 0 0 {name=l_cw_demb_h8_p lab=demb_h8}
 C {lab_pin.sym} 2300 530 0 0 {name=l_cw_demb_h8_m lab=vss}
+C {comparator.sym} 1600 0 0 0 {name=xcmp}
+C {lab_pin.sym} 1500 -80 0 0 {name=l_xcmp_vdda lab=vdda}
+C {lab_pin.sym} 1500 -60 0 0 {name=l_xcmp_vss lab=vss}
+C {lab_pin.sym} 1500 -40 0 0 {name=l_xcmp_en lab=en_h}
+C {lab_pin.sym} 1500 -20 0 0 {name=l_xcmp_rstb lab=rst_hb}
+C {lab_pin.sym} 1500 0 0 0 {name=l_xcmp_v1p lab=v1p}
+C {lab_pin.sym} 1500 20 0 0 {name=l_xcmp_v1n lab=v1n}
+C {lab_pin.sym} 1500 40 0 0 {name=l_xcmp_v2p lab=v2p}
+C {lab_pin.sym} 1500 60 0 0 {name=l_xcmp_v2n lab=v2n}
+C {lab_pin.sym} 1500 80 0 0 {name=l_xcmp_strobe lab=strobe}
+C {lab_pin.sym} 1700 -80 0 1 {name=l_xcmp_d lab=d_h}
+C {lab_pin.sym} 1700 -60 0 1 {name=l_xcmp_db lab=db_h}
+C {lab_pin.sym} 1700 -40 0 1 {name=l_xcmp_ready lab=ready}
+C {phase_gen.sym} 1200 600 0 0 {name=xpg}
+C {lab_pin.sym} 1100 480 0 0 {name=l_xpg_vdda lab=vdda}
+C {lab_pin.sym} 1100 500 0 0 {name=l_xpg_vss lab=vss}
+C {lab_pin.sym} 1100 520 0 0 {name=l_xpg_en lab=en_h}
+C {lab_pin.sym} 1100 540 0 0 {name=l_xpg_enb lab=en_hb}
+C {lab_pin.sym} 1100 560 0 0 {name=l_xpg_clk lab=clk_h}
+C {lab_pin.sym} 1100 580 0 0 {name=l_xpg_clkb lab=clk_hb}
+C {lab_pin.sym} 1100 600 0 0 {name=l_xpg_rst lab=rst_h}
+C {lab_pin.sym} 1100 620 0 0 {name=l_xpg_ready lab=ready}
+C {lab_pin.sym} 1100 640 0 0 {name=l_xpg_d lab=d_h}
+C {lab_pin.sym} 1100 660 0 0 {name=l_xpg_db lab=db_h}
+C {lab_pin.sym} 1300 480 0 1 {name=l_xpg_strobe lab=strobe}
+C {lab_pin.sym} 1300 500 0 1 {name=l_xpg_p1 lab=p1}
+C {lab_pin.sym} 1300 520 0 1 {name=l_xpg_p1b lab=p1b}
+C {lab_pin.sym} 1300 540 0 1 {name=l_xpg_p2 lab=p2}
+C {lab_pin.sym} 1300 560 0 1 {name=l_xpg_p2b lab=p2b}
+C {lab_pin.sym} 1300 580 0 1 {name=l_xpg_p1e lab=p1e}
+C {lab_pin.sym} 1300 600 0 1 {name=l_xpg_p2e lab=p2e}
+C {lab_pin.sym} 1300 620 0 1 {name=l_xpg_fb1 lab=fb1}
+C {lab_pin.sym} 1300 640 0 1 {name=l_xpg_nfb1 lab=nfb1}
+C {lab_pin.sym} 1300 660 0 1 {name=l_xpg_fb2 lab=fb2}
+C {lab_pin.sym} 1300 680 0 1 {name=l_xpg_nfb2 lab=nfb2}
+C {lab_pin.sym} 1300 700 0 1 {name=l_xpg_chop1 lab=chop1}
+C {lab_pin.sym} 1300 720 0 1 {name=l_xpg_chop1b lab=chop1b}
+C {level_up.sym} 0 600 0 0 {name=xup_clk}
+C {lab_pin.sym} -100 570 0 0 {name=l_xup_clk_vdda lab=vdda}
+C {lab_pin.sym} -100 590 0 0 {name=l_xup_clk_vss lab=vss}
+C {lab_pin.sym} -100 610 0 0 {name=l_xup_clk_in lab=clk}
+C {lab_pin.sym} -100 630 0 0 {name=l_xup_clk_inb lab=clkb}
+C {lab_pin.sym} 100 570 0 1 {name=l_xup_clk_out lab=clk_h}
+C {lab_pin.sym} 100 590 0 1 {name=l_xup_clk_outb lab=clk_hb}
+C {level_up.sym} 0 720 0 0 {name=xup_en}
+C {lab_pin.sym} -100 690 0 0 {name=l_xup_en_vdda lab=vdda}
+C {lab_pin.sym} -100 710 0 0 {name=l_xup_en_vss lab=vss}
+C {lab_pin.sym} -100 730 0 0 {name=l_xup_en_in lab=en}
+C {lab_pin.sym} -100 750 0 0 {name=l_xup_en_inb lab=enb}
+C {lab_pin.sym} 100 690 0 1 {name=l_xup_en_out lab=en_h}
+C {lab_pin.sym} 100 710 0 1 {name=l_xup_en_outb lab=en_hb}
+C {level_up.sym} 0 840 0 0 {name=xup_rst_int}
+C {lab_pin.sym} -100 810 0 0 {name=l_xup_rst_int_vdda lab=vdda}
+C {lab_pin.sym} -100 830 0 0 {name=l_xup_rst_int_vss lab=vss}
+C {lab_pin.sym} -100 850 0 0 {name=l_xup_rst_int_in lab=rst_int}
+C {lab_pin.sym} -100 870 0 0 {name=l_xup_rst_int_inb lab=rst_intb}
+C {lab_pin.sym} 100 810 0 1 {name=l_xup_rst_int_out lab=rst_h}
+C {lab_pin.sym} 100 830 0 1 {name=l_xup_rst_int_outb lab=rst_hb}
+C {level_sync.sym} 0 960 0 0 {name=xup_chop}
+C {lab_pin.sym} -100 930 0 0 {name=l_xup_chop_vdda lab=vdda}
+C {lab_pin.sym} -100 950 0 0 {name=l_xup_chop_vss lab=vss}
+C {lab_pin.sym} -100 970 0 0 {name=l_xup_chop_set lab=chop_set}
+C {lab_pin.sym} -100 990 0 0 {name=l_xup_chop_clr lab=chop_clr}
+C {lab_pin.sym} 100 930 0 1 {name=l_xup_chop_out lab=chop_h}
+C {lab_pin.sym} 100 950 0 1 {name=l_xup_chop_outb lab=chop_hb}
+C {level_sync.sym} 0 1080 0 0 {name=xup_dem0}
+C {lab_pin.sym} -100 1050 0 0 {name=l_xup_dem0_vdda lab=vdda}
+C {lab_pin.sym} -100 1070 0 0 {name=l_xup_dem0_vss lab=vss}
+C {lab_pin.sym} -100 1090 0 0 {name=l_xup_dem0_set lab=dem0_set}
+C {lab_pin.sym} -100 1110 0 0 {name=l_xup_dem0_clr lab=dem0_clr}
+C {lab_pin.sym} 100 1050 0 1 {name=l_xup_dem0_out lab=dem_h0}
+C {lab_pin.sym} 100 1070 0 1 {name=l_xup_dem0_outb lab=demb_h0}
+C {level_sync.sym} 0 1200 0 0 {name=xup_dem1}
+C {lab_pin.sym} -100 1170 0 0 {name=l_xup_dem1_vdda lab=vdda}
+C {lab_pin.sym} -100 1190 0 0 {name=l_xup_dem1_vss lab=vss}
+C {lab_pin.sym} -100 1210 0 0 {name=l_xup_dem1_set lab=dem1_set}
+C {lab_pin.sym} -100 1230 0 0 {name=l_xup_dem1_clr lab=dem1_clr}
+C {lab_pin.sym} 100 1170 0 1 {name=l_xup_dem1_out lab=dem_h1}
+C {lab_pin.sym} 100 1190 0 1 {name=l_xup_dem1_outb lab=demb_h1}
+C {level_sync.sym} 0 1320 0 0 {name=xup_dem2}
+C {lab_pin.sym} -100 1290 0 0 {name=l_xup_dem2_vdda lab=vdda}
+C {lab_pin.sym} -100 1310 0 0 {name=l_xup_dem2_vss lab=vss}
+C {lab_pin.sym} -100 1330 0 0 {name=l_xup_dem2_set lab=dem2_set}
+C {lab_pin.sym} -100 1350 0 0 {name=l_xup_dem2_clr lab=dem2_clr}
+C {lab_pin.sym} 100 1290 0 1 {name=l_xup_dem2_out lab=dem_h2}
+C {lab_pin.sym} 100 1310 0 1 {name=l_xup_dem2_outb lab=demb_h2}
+C {level_sync.sym} 0 1440 0 0 {name=xup_dem3}
+C {lab_pin.sym} -100 1410 0 0 {name=l_xup_dem3_vdda lab=vdda}
+C {lab_pin.sym} -100 1430 0 0 {name=l_xup_dem3_vss lab=vss}
+C {lab_pin.sym} -100 1450 0 0 {name=l_xup_dem3_set lab=dem3_set}
+C {lab_pin.sym} -100 1470 0 0 {name=l_xup_dem3_clr lab=dem3_clr}
+C {lab_pin.sym} 100 1410 0 1 {name=l_xup_dem3_out lab=dem_h3}
+C {lab_pin.sym} 100 1430 0 1 {name=l_xup_dem3_outb lab=demb_h3}
+C {level_sync.sym} 0 1560 0 0 {name=xup_dem4}
+C {lab_pin.sym} -100 1530 0 0 {name=l_xup_dem4_vdda lab=vdda}
+C {lab_pin.sym} -100 1550 0 0 {name=l_xup_dem4_vss lab=vss}
+C {lab_pin.sym} -100 1570 0 0 {name=l_xup_dem4_set lab=dem4_set}
+C {lab_pin.sym} -100 1590 0 0 {name=l_xup_dem4_clr lab=dem4_clr}
+C {lab_pin.sym} 100 1530 0 1 {name=l_xup_dem4_out lab=dem_h4}
+C {lab_pin.sym} 100 1550 0 1 {name=l_xup_dem4_outb lab=demb_h4}
+C {level_sync.sym} 0 1680 0 0 {name=xup_dem5}
+C {lab_pin.sym} -100 1650 0 0 {name=l_xup_dem5_vdda lab=vdda}
+C {lab_pin.sym} -100 1670 0 0 {name=l_xup_dem5_vss lab=vss}
+C {lab_pin.sym} -100 1690 0 0 {name=l_xup_dem5_set lab=dem5_set}
+C {lab_pin.sym} -100 1710 0 0 {name=l_xup_dem5_clr lab=dem5_clr}
+C {lab_pin.sym} 100 1650 0 1 {name=l_xup_dem5_out lab=dem_h5}
+C {lab_pin.sym} 100 1670 0 1 {name=l_xup_dem5_outb lab=demb_h5}
+C {level_sync.sym} 0 1800 0 0 {name=xup_dem6}
+C {lab_pin.sym} -100 1770 0 0 {name=l_xup_dem6_vdda lab=vdda}
+C {lab_pin.sym} -100 1790 0 0 {name=l_xup_dem6_vss lab=vss}
+C {lab_pin.sym} -100 1810 0 0 {name=l_xup_dem6_set lab=dem6_set}
+C {lab_pin.sym} -100 1830 0 0 {name=l_xup_dem6_clr lab=dem6_clr}
+C {lab_pin.sym} 100 1770 0 1 {name=l_xup_dem6_out lab=dem_h6}
+C {lab_pin.sym} 100 1790 0 1 {name=l_xup_dem6_outb lab=demb_h6}
+C {level_sync.sym} 0 1920 0 0 {name=xup_dem7}
+C {lab_pin.sym} -100 1890 0 0 {name=l_xup_dem7_vdda lab=vdda}
+C {lab_pin.sym} -100 1910 0 0 {name=l_xup_dem7_vss lab=vss}
+C {lab_pin.sym} -100 1930 0 0 {name=l_xup_dem7_set lab=dem7_set}
+C {lab_pin.sym} -100 1950 0 0 {name=l_xup_dem7_clr lab=dem7_clr}
+C {lab_pin.sym} 100 1890 0 1 {name=l_xup_dem7_out lab=dem_h7}
+C {lab_pin.sym} 100 1910 0 1 {name=l_xup_dem7_outb lab=demb_h7}
+C {level_sync.sym} 0 2040 0 0 {name=xup_dem8}
+C {lab_pin.sym} -100 2010 0 0 {name=l_xup_dem8_vdda lab=vdda}
+C {lab_pin.sym} -100 2030 0 0 {name=l_xup_dem8_vss lab=vss}
+C {lab_pin.sym} -100 2050 0 0 {name=l_xup_dem8_set lab=dem8_set}
+C {lab_pin.sym} -100 2070 0 0 {name=l_xup_dem8_clr lab=dem8_clr}
+C {lab_pin.sym} 100 2010 0 1 {name=l_xup_dem8_out lab=dem_h8}
+C {lab_pin.sym} 100 2030 0 1 {name=l_xup_dem8_outb lab=demb_h8}
+C {level_down.sym} 1800 600 0 0 {name=xdown_d}
+C {lab_pin.sym} 1700 580 0 0 {name=l_xdown_d_vddd lab=vddd}
+C {lab_pin.sym} 1700 600 0 0 {name=l_xdown_d_vss lab=vss}
+C {lab_pin.sym} 1700 620 0 0 {name=l_xdown_d_in lab=db_h}
+C {lab_pin.sym} 1900 580 0 1 {name=l_xdown_d_out lab=d}
+C {level_down.sym} 1800 720 0 0 {name=xdown_win}
+C {lab_pin.sym} 1700 700 0 0 {name=l_xdown_win_vddd lab=vddd}
+C {lab_pin.sym} 1700 720 0 0 {name=l_xdown_win_vss lab=vss}
+C {lab_pin.sym} 1700 740 0 0 {name=l_xdown_win_in lab=p1b}
+C {lab_pin.sym} 1900 700 0 1 {name=l_xdown_win_out lab=win}
+C {level_down.sym} 1800 840 0 0 {name=xdown_ref_okb}
+C {lab_pin.sym} 1700 820 0 0 {name=l_xdown_ref_okb_vddd lab=vddd}
+C {lab_pin.sym} 1700 840 0 0 {name=l_xdown_ref_okb_vss lab=vss}
+C {lab_pin.sym} 1700 860 0 0 {name=l_xdown_ref_okb_in lab=ref_ok_h}
+C {lab_pin.sym} 1900 820 0 1 {name=l_xdown_ref_okb_out lab=ref_okb}
+C {level_down.sym} 1800 960 0 0 {name=xdown_ref_ok}
+C {lab_pin.sym} 1700 940 0 0 {name=l_xdown_ref_ok_vddd lab=vddd}
+C {lab_pin.sym} 1700 960 0 0 {name=l_xdown_ref_ok_vss lab=vss}
+C {lab_pin.sym} 1700 980 0 0 {name=l_xdown_ref_ok_in lab=ref_okb}
+C {lab_pin.sym} 1900 940 0 1 {name=l_xdown_ref_ok_out lab=ref_ok}
 C {iopin.sym} -400 -400 0 0 {name=p0 lab=vdda}
 C {iopin.sym} -400 -380 0 0 {name=p1 lab=vddd}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=clk}
-C {ipin.sym} -400 -320 0 0 {name=p4 lab=en}
-C {ipin.sym} -400 -300 0 0 {name=p5 lab=rst_int}
-C {ipin.sym} -400 -280 0 0 {name=p6 lab=chop}
-C {ipin.sym} -400 -260 0 0 {name=p7 lab=dem0}
-C {ipin.sym} -400 -240 0 0 {name=p8 lab=dem1}
-C {ipin.sym} -400 -220 0 0 {name=p9 lab=dem2}
-C {ipin.sym} -400 -200 0 0 {name=p10 lab=dem3}
-C {ipin.sym} -400 -180 0 0 {name=p11 lab=dem4}
-C {ipin.sym} -400 -160 0 0 {name=p12 lab=dem5}
-C {ipin.sym} -400 -140 0 0 {name=p13 lab=dem6}
-C {ipin.sym} -400 -120 0 0 {name=p14 lab=dem7}
-C {ipin.sym} -400 -100 0 0 {name=p15 lab=dem8}
-C {opin.sym} -400 -80 0 0 {name=p16 lab=bit0}
-C {opin.sym} -400 -60 0 0 {name=p17 lab=bit1}
-C {opin.sym} -400 -40 0 0 {name=p18 lab=ref_ok}
+C {ipin.sym} -400 -320 0 0 {name=p4 lab=clkb}
+C {ipin.sym} -400 -300 0 0 {name=p5 lab=en}
+C {ipin.sym} -400 -280 0 0 {name=p6 lab=enb}
+C {ipin.sym} -400 -260 0 0 {name=p7 lab=rst_int}
+C {ipin.sym} -400 -240 0 0 {name=p8 lab=rst_intb}
+C {ipin.sym} -400 -220 0 0 {name=p9 lab=chop_set}
+C {ipin.sym} -400 -200 0 0 {name=p10 lab=chop_clr}
+C {ipin.sym} -400 -180 0 0 {name=p11 lab=dem0_set}
+C {ipin.sym} -400 -160 0 0 {name=p12 lab=dem1_set}
+C {ipin.sym} -400 -140 0 0 {name=p13 lab=dem2_set}
+C {ipin.sym} -400 -120 0 0 {name=p14 lab=dem3_set}
+C {ipin.sym} -400 -100 0 0 {name=p15 lab=dem4_set}
+C {ipin.sym} -400 -80 0 0 {name=p16 lab=dem5_set}
+C {ipin.sym} -400 -60 0 0 {name=p17 lab=dem6_set}
+C {ipin.sym} -400 -40 0 0 {name=p18 lab=dem7_set}
+C {ipin.sym} -400 -20 0 0 {name=p19 lab=dem8_set}
+C {ipin.sym} -400 0 0 0 {name=p20 lab=dem0_clr}
+C {ipin.sym} -400 20 0 0 {name=p21 lab=dem1_clr}
+C {ipin.sym} -400 40 0 0 {name=p22 lab=dem2_clr}
+C {ipin.sym} -400 60 0 0 {name=p23 lab=dem3_clr}
+C {ipin.sym} -400 80 0 0 {name=p24 lab=dem4_clr}
+C {ipin.sym} -400 100 0 0 {name=p25 lab=dem5_clr}
+C {ipin.sym} -400 120 0 0 {name=p26 lab=dem6_clr}
+C {ipin.sym} -400 140 0 0 {name=p27 lab=dem7_clr}
+C {ipin.sym} -400 160 0 0 {name=p28 lab=dem8_clr}
+C {opin.sym} -400 180 0 0 {name=p29 lab=d}
+C {opin.sym} -400 200 0 0 {name=p30 lab=win}
+C {opin.sym} -400 220 0 0 {name=p31 lab=ref_ok}
+C {capa.sym} 3700 0 0 0 {name=Cw_ready value=5f}
+C {lab_pin.sym} 3700 -30 0 0 {name=l_cw_ready_p lab=ready}
+C {lab_pin.sym} 3700 30 0 0 {name=l_cw_ready_m lab=vss}
