@@ -5,7 +5,7 @@ PYTHON ?= python3
 TEMP ?= 25
 SPEED ?= fine
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-RTL := rtl/lietherm_control.sv rtl/lietherm_sinc3.sv rtl/lietherm_logic.sv
+RTL := rtl/lietherm_control.sv rtl/lietherm_capture.sv rtl/lietherm_sinc3.sv rtl/lietherm_logic.sv
 
 .PHONY: all setup netlists rtl logic test test-python test-rtl convert signoff clean
 

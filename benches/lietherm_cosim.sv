@@ -10,11 +10,18 @@ module lietherm_cosim #(
     input  logic       start,
     input  logic       speed,
     input  logic       ref_ok,
-    input  logic [1:0] bits,
-    output logic       en_analog,
-    output logic       rst_int,
-    output logic       chop,
-    output logic [8:0] dem,
+    input  logic       d,
+    input  logic       win,
+    output logic       clk_a,
+    output logic       clk_an,
+    output logic       en_a,
+    output logic       en_an,
+    output logic       rst_a,
+    output logic       rst_an,
+    output logic       chop_set,
+    output logic       chop_clr,
+    output logic [8:0] dem_set,
+    output logic [8:0] dem_clr,
     output logic       done
 );
 
@@ -36,7 +43,7 @@ module lietherm_cosim #(
             $fflush;
         end
         if (logic_top.control.running || logic_top.control.tag_valid)
-            $display("lietherm: bits=%b time_ns=%0d", bits, $time);
+            $display("lietherm: bits=%b time_ns=%0d", logic_top.bits, $time);
     end
 
 endmodule
