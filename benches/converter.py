@@ -35,18 +35,15 @@ LOGIC_CLOCKS = 18
 LOGIC_FIRST_CLOCK = 10
 RIPPLE_HZ = 237e3
 RIPPLE_VPP = 0.1
-# Longest time step of the converter runs, and the instants after every clock edge at which a
-# step must end: the phase_gen timers' ends, the strobe and the gap at all corners fall in
-# 10 to 260 ns (design note on converter run time, section Tolerances).
-MAX_STEP = 50e-9
-# Truncation tolerance at a settled supply. ngspice forces trtol 1 with XSPICE devices, and xtrtol 2
-# finished at every crossing with 18 % fewer points. On the supply ramp it stopped at vdda 1.23 V,
-# so that deck keeps trtol 1.
+# Longest time step of the converter runs. Every event of the clock path ends within 50 ns of its
+# clock edge, so nothing can fall inside a long step.
+MAX_STEP = 250e-9
+# Truncation tolerance at a settled supply. ngspice forces trtol 1 with XSPICE devices.
 XTRTOL = 2
-GRID_OFFSETS = [10e-9, 20e-9, 30e-9, 40e-9, 50e-9, 60e-9, 70e-9, 80e-9, 100e-9, 120e-9, 140e-9,
-                160e-9, 180e-9, 200e-9, 230e-9, 260e-9]
-LOGIC_OUTPUTS = ["en_analog", "rst_int", "chop"] + [f"dem{i}" for i in range(8, -1, -1)] + ["done"]
-TOP_PINS = ["clk", "en_analog", "rst_int", "chop"] + [f"dem{i}" for i in range(9)]
+LOGIC_OUTPUTS = (["clk_a", "clk_an", "en_a", "en_an", "rst_a", "rst_an", "chop_set", "chop_clr"]
+                 + [f"dem_set{i}" for i in range(8, -1, -1)] + [f"dem_clr{i}" for i in range(8, -1, -1)] + ["done"])
+TOP_PINS = (["clk_a", "clk_an", "en_a", "en_an", "rst_a", "rst_an", "chop_set", "chop_clr"]
+            + [f"dem_set{i}" for i in range(9)] + [f"dem_clr{i}" for i in range(9)])
 
 
 def setting(name):
@@ -109,7 +106,8 @@ def deck(speed, ripple, folder, tag, stop_clock=None, ramp=False):
         "rclock clk_src clk 50",
         f"ven en_src 0 pwl(0 0 {EN_TIME} 0 {EN_TIME + 2e-9} {vddd})",
         "ren en_src en 1k",
-        f"vrst rst_src 0 pwl(0 0 {RESET_TIME} 0 {RESET_TIME + 2e-9} {vddd})",
+        "* rst_n falls after time 0, because d_cosim passes only changes and the logic needs the edge",
+        f"vrst rst_src 0 pwl(0 {vddd} {RESET_TIME / 5} {vddd} {RESET_TIME / 5 + 2e-9} 0 {RESET_TIME} 0 {RESET_TIME + 2e-9} {vddd})",
         "rrst rst_src rst_n 1k",
         f"vstart start_src 0 pwl(0 0 {EN_TIME} 0 {EN_TIME + 2e-9} {vddd})",
         "rstart start_src start 1k",
@@ -121,8 +119,8 @@ def deck(speed, ripple, folder, tag, stop_clock=None, ramp=False):
         f".model to_logic adc_bridge in_low={vddd / 2:.4f} in_high={vddd / 2:.4f} rise_delay=100p fall_delay=100p",
         f".model from_logic dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n input_load=1e-15",
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic_image(product_wait=ramp)}\"]",
-        "ainputs [clk rst_n en start speed ref_ok bit1 bit0] [clk_d rst_n_d en_d start_d speed_d ref_ok_d bit1_d bit0_d] to_logic",
-        "alogic [clk_d rst_n_d en_d start_d speed_d ref_ok_d bit1_d bit0_d] [" + " ".join(f"{n}_d" for n in LOGIC_OUTPUTS) + "] logic",
+        "ainputs [clk rst_n en start speed ref_ok d win] [clk_d rst_n_d en_d start_d speed_d ref_ok_d d_d win_d] to_logic",
+        "alogic [clk_d rst_n_d en_d start_d speed_d ref_ok_d d_d win_d] [" + " ".join(f"{n}_d" for n in LOGIC_OUTPUTS) + "] logic",
         "aoutputs [" + " ".join(f"{n}_d" for n in LOGIC_OUTPUTS) + "] [" + " ".join(f"{n}_q" for n in LOGIC_OUTPUTS) + "] from_logic",
         f"* Each logic output reaches its shifter through the output resistance of a sg13g2_buf_1 ({BUFFER_OHMS:.0f} ohm).",
     ]
@@ -130,36 +128,14 @@ def deck(speed, ripple, folder, tag, stop_clock=None, ramp=False):
     lines += [
         "",
         "* analog part of the macro",
-        "xdut vdda vddd 0 clk " + " ".join(f"{p}_l" for p in TOP_PINS[1:]) + " bit0 bit1 ref_ok lietherm_analog",
+        "* The analog clock comes from the logic, as clk_a and clk_an",
+        "xdut vdda vddd 0 " + " ".join(f"{p}_l" for p in TOP_PINS) + " d win ref_ok lietherm_analog",
         "",
     ]
-    lines += timing_grid(stop) + [""]
     waves = "v(xdut.vbe0) v(xdut.vbe1) i(vsupply) i(vlogic) v(vdda)"
     lines += control(f"{waves} v(done_q)", f"tran 100n {stop} 0 {MAX_STEP:g}", f"{folder}/wave_{tag}.txt {waves}",
                      None if stop_clock else f"stop when v(done_q) > {vddd / 2}", xtrtol=None if ramp else XTRTOL)
     return "\n".join(lines) + "\n"
-
-
-def timing_grid(stop):
-    """An unconnected PWL source whose corners are breakpoints after every clock edge.
-
-    After a clock edge ngspice lets the step grow within tens of ns, and the next phase_gen
-    event then falls inside a long step: Newton fails, and the PSP and VBIC models, which start
-    from the failed iterate, shrink the step until it is too small. The breakpoints end a step
-    at each instant where an event can fall.
-    """
-    points = [(0.0, 0.0)]
-    level = 0.0
-    edge = CLOCK_DELAY
-    while edge < stop:
-        for offset in [0.0] + GRID_OFFSETS:
-            level = 1.0 - level
-            points.append((edge + offset, level))
-        edge += PERIOD / 2
-    pairs = [f"{t:.9g} {v:g}" for t, v in points]
-    lines = ["* breakpoints after every clock edge (timing_grid in the bench script)", "vgrid grid 0 pwl("]
-    lines += ["+ " + " ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
-    return lines + ["+ )", "rgrid grid 0 1meg"]
 
 
 def control(saved, tran, wrdata, stop=None, options=None, xtrtol=None):
@@ -181,7 +157,7 @@ def logic_deck(folder, pairs):
         raise RuntimeError(f"{netlist} is missing: run make first")
     ports = re.search(r"^\.subckt lietherm_logic (.*)$", netlist.read_text(), re.M).group(1).split()
     drives = {"clk": "clk", "rst_n": "rst_n", "en": "vddd", "start": "vddd", "speed": "vddd", "ref_ok": "vddd",
-              "bits_0_": "bit0", "bits_1_": "bit1", "vddd": "vddd", "vss": "0"}
+              "d": "d", "win": "win", "vddd": "vddd", "vss": "0"}
     # Run half a clock past the averaging window, so that rounding cannot put its end beyond the data
     stop = CLOCK_DELAY + (LOGIC_CLOCKS + 0.5) * PERIOD
     lines = [
@@ -197,17 +173,23 @@ def logic_deck(folder, pairs):
         "rclock clk_src clk 50",
         f"vrst rst_src 0 pwl(0 0 2u 0 2.02u {vddd})",
         "rrst rst_src rst_n 1k",
+        "* the analog window, open from 20 ns after each rising edge to 3 ns after the falling one",
+        f"vwin win_src 0 pulse(0 {vddd} {CLOCK_DELAY + 20e-9} 1n 1n {PERIOD / 2 - 19e-9} {PERIOD})",
+        "rwin win_src win 1k",
     ]
-    for bit in (0, 1):
-        points = ["0 0"]
-        level = 0.0
-        for clock, pair in enumerate(pairs):
-            edge = CLOCK_DELAY + (LOGIC_FIRST_CLOCK + clock) * PERIOD + 150e-9
-            new = vddd if pair[1 - bit] == "1" else 0.0
+    # Decisions 150 ns after each edge: the newer of a pair after the rising edge, the older of
+    # the next pair after the falling edge
+    points = ["0 0"]
+    level = 0.0
+    for clock, pair in enumerate(pairs):
+        rising = CLOCK_DELAY + (LOGIC_FIRST_CLOCK + clock) * PERIOD + 150e-9
+        following = pairs[clock + 1][1] if clock + 1 < len(pairs) else pair[1]
+        for edge, bit in ((rising, pair[0]), (rising + PERIOD / 2, following)):
+            new = vddd if bit == "1" else 0.0
             if edge < stop and new != level:
                 points += [f"{edge:.9g} {level}", f"{edge + 2e-9:.9g} {new}"]
                 level = new
-        lines += [f"vbit{bit} bit{bit}_src 0 pwl({' '.join(points)})", f"rbit{bit} bit{bit}_src bit{bit} 1k"]
+    lines += [f"vdecision d_src 0 pwl({' '.join(points)})", "rdecision d_src d 1k"]
     lines += [
         "xlogic " + " ".join(drives.get(port, f"open_{port}") for port in ports) + " lietherm_logic",
     ]
