@@ -1,6 +1,7 @@
 phase generator timing
 
 .include $ROOT/spice/phase_gen.spice
+.include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/comparator.spice
 .include $ROOT/spice/level_up.spice
 .include $ROOT/spice/level_down.spice
@@ -41,11 +42,18 @@ cclkb clkb 0 50f
 crst rst 0 100f
 crstb rstb 0 100f
 
-xdut vddpg 0 en enb clk clkb rst ready d db strobe p1 p1b p2 p2b p1e p2e
+xdut vddpg 0 en enb clk clkb rst ready d db crossed straight strobe p1 p1b p2 p2b p1e p2e
 + fb1 nfb1 fb2 nfb2 chop1 chop1b phase_gen
 
+* OTA1's chopper drive from integrator1, which hands the settled chopper state back
+xdrive vdda 0 chop1 chop1b crossed straight outdelayb outdelay integrator1_chopdrive
+ccrossed crossed 0 10f
+cstraight straight 0 10f
+coutdelay outdelay 0 40f
+coutdelayb outdelayb 0 40f
+
 * switch-gate loads, estimated from the integrators' switch sizes plus wire
-* p1 also carries the win shifter, and chop1 the OTA1 chopper drive.
+* p1 also carries the win shifter.
 cp1 p1 0 300f
 cp1b p1b 0 300f
 cp2 p2 0 300f
@@ -56,8 +64,8 @@ cfb1 fb1 0 100f
 cnfb1 nfb1 0 100f
 cfb2 fb2 0 100f
 cnfb2 nfb2 0 100f
-cchop1 chop1 0 60f
-cchop1b chop1b 0 40f
+cchop1 chop1 0 20f
+cchop1b chop1b 0 20f
 
 * comparator on d and db, its inputs driven as integrator outputs (10 kohm and 1 pF)
 * The first pair carries +-2.5 mV, set 2.5 us before each gap. The input before the gap
@@ -95,7 +103,7 @@ xwinload winlogicin winlogic vddd 0 sg13g2_buf_1
 
 * a second phase_gen whose comparator has its inputs at 0 V, as before the integrators are
 * biased; outside rst only the fallback can end its gaps
-xstuck vdda 0 en enb clk clkb rst sready sd sdb sstrobe sp1 sp1b sp2 sp2b sp1e sp2e
+xstuck vdda 0 en enb clk clkb rst sready sd sdb scrossed sstraight sstrobe sp1 sp1b sp2 sp2b sp1e sp2e
 + sfb1 snfb1 sfb2 snfb2 schop1 schop1b phase_gen
 xscomp vdda 0 en rstb 0 0 0 0 sstrobe sd sdb sready comparator
 csp1 sp1 0 300f
@@ -108,8 +116,13 @@ csfb1 sfb1 0 100f
 csnfb1 snfb1 0 100f
 csfb2 sfb2 0 100f
 csnfb2 snfb2 0 100f
-cschop1 schop1 0 60f
-cschop1b schop1b 0 40f
+cschop1 schop1 0 20f
+cschop1b schop1b 0 20f
+xsdrive vdda 0 schop1 schop1b scrossed sstraight soutdelayb soutdelay integrator1_chopdrive
+cscrossed scrossed 0 10f
+csstraight sstraight 0 10f
+csoutdelay soutdelay 0 40f
+csoutdelayb soutdelayb 0 40f
 
 .tran 20n 96u
 .save v(vdda) v(vddd) v(clkbuf) v(clk) v(rst) v(en) v(p1) v(p2) v(p1e) v(p2e) v(p1b) v(p2b)

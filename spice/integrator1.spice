@@ -129,7 +129,7 @@ xmf0 bcf nfb vf_zero vss sg13_hv_nmos w=1u l=0.45u
 .ends integrator1_branch
 
 * everything around the OTA: choppers, capacitors and switches
-.subckt integrator1_network vdda vss vcmi vbe0 vbe1 p1 p1b p2 p2b p1e p2e fb1 nfb1 fb2 nfb2 chop1 chop1b rst rstb v1p v1n gp gn op on
+.subckt integrator1_network vdda vss vcmi vbe0 vbe1 p1 p1b p2 p2b p1e p2e fb1 nfb1 fb2 nfb2 chop1 chop1b rst rstb v1p v1n gp gn op on incross instraight
 
 * chopper drive
 * The OTA inputs must let go of the summing nodes before the output chopper disturbs them.
@@ -181,9 +181,12 @@ xbn vss vcmi sump vbe0 vbe1 vss vbe0 vss p1e p2e p1 p2 fb2 nfb2 integrator1_bran
 .ends integrator1_network
 
 * The OTA outputs (op, on) are the only nets shared by the OTA, its CMFB and the network, so
-* the stability testbench can break both loops there.
+* the stability testbench can break both loops there. crossed and straight tell phase_gen that
+* the chopper has settled in its new state, so that the next phase starts after it.
 .subckt integrator1 vdda vss vbp vbpc vcmi vcmo vbe0 vbe1 p1 p1b p2 p2b p1e p2e fb1 nfb1 fb2 nfb2 chop1 chop1b rst rstb v1p v1n
++ crossed straight
 xota vdda vss vbp vbpc gp gn op on ctrl vbn integrator1_ota
 xcmfb vdda vss vcmo vbn p1 p1b p2 p2b op on ctrl integrator1_cmfb
-xnetwork vdda vss vcmi vbe0 vbe1 p1 p1b p2 p2b p1e p2e fb1 nfb1 fb2 nfb2 chop1 chop1b rst rstb v1p v1n gp gn op on integrator1_network
+xnetwork vdda vss vcmi vbe0 vbe1 p1 p1b p2 p2b p1e p2e fb1 nfb1 fb2 nfb2 chop1 chop1b rst rstb v1p v1n gp gn op on
++ crossed straight integrator1_network
 .ends integrator1

@@ -1,6 +1,6 @@
 * Phase generator
 
-.subckt phase_gen vdda vss en enb clk clkb rst ready d db strobe p1 p1b p2 p2b p1e p2e
+.subckt phase_gen vdda vss en enb clk clkb rst ready d db crossed straight strobe p1 p1b p2 p2b p1e p2e
 + fb1 nfb1 fb2 nfb2 chop1 chop1b
 
 * phase latch, chop1 follows clk once the decision is in
@@ -33,20 +33,25 @@ xlatep late slow vdda vdda sg13_hv_pmos w=0.5u l=0.45u
 xlaten late slow vss vss sg13_hv_nmos w=0.5u l=0.45u
 xlate ready late vss vss sg13_hv_nmos w=1u l=0.45u
 
-* p1e = clk and latch, or en low; p2e = neither, or en low
-* One gate from clk, so the top plates open first at the edge.
+* p1e = clk and the chopper settled crossed, or en low; p2e likewise with clkb and straight
+* integrator1's chopper drive sequences its switches in about 10 ns after chop1 toggles, and the
+* next phase must not start its charge transfer before the OTA is connected again.
+xp1yp1 p1y clk vdda vdda sg13_hv_pmos w=1u l=0.45u
+xp1yp2 p1y crossed vdda vdda sg13_hv_pmos w=1u l=0.45u
+xp1yn1 p1y clk p1ym vss sg13_hv_nmos w=2u l=0.45u
+xp1yn2 p1ym crossed vss vss sg13_hv_nmos w=2u l=0.45u
 xp1ep1 p1e en vdda vdda sg13_hv_pmos w=4u l=0.45u
-xp1ep2 p1e clkb p1em vdda sg13_hv_pmos w=4u l=0.45u
-xp1ep3 p1em chop1b vdda vdda sg13_hv_pmos w=4u l=0.45u
+xp1ep2 p1e p1y vdda vdda sg13_hv_pmos w=4u l=0.45u
 xp1en1 p1e en p1en vss sg13_hv_nmos w=2u l=0.45u
-xp1en2 p1en clkb vss vss sg13_hv_nmos w=2u l=0.45u
-xp1en3 p1en chop1b vss vss sg13_hv_nmos w=2u l=0.45u
+xp1en2 p1en p1y vss vss sg13_hv_nmos w=2u l=0.45u
+xp2yp1 p2y clkb vdda vdda sg13_hv_pmos w=1u l=0.45u
+xp2yp2 p2y straight vdda vdda sg13_hv_pmos w=1u l=0.45u
+xp2yn1 p2y clkb p2ym vss sg13_hv_nmos w=2u l=0.45u
+xp2yn2 p2ym straight vss vss sg13_hv_nmos w=2u l=0.45u
 xp2ep1 p2e en vdda vdda sg13_hv_pmos w=4u l=0.45u
-xp2ep2 p2e clk p2em vdda sg13_hv_pmos w=4u l=0.45u
-xp2ep3 p2em chop1 vdda vdda sg13_hv_pmos w=4u l=0.45u
+xp2ep2 p2e p2y vdda vdda sg13_hv_pmos w=4u l=0.45u
 xp2en1 p2e en p2en vss sg13_hv_nmos w=2u l=0.45u
-xp2en2 p2en clk vss vss sg13_hv_nmos w=2u l=0.45u
-xp2en3 p2en chop1 vss vss sg13_hv_nmos w=2u l=0.45u
+xp2en2 p2en p2y vss vss sg13_hv_nmos w=2u l=0.45u
 
 * p1b and p1, then p2b and p2, a few ns edges on 300 fF
 xp1bn p1b p1e vss vss sg13_hv_nmos w=1u l=0.45u

@@ -82,5 +82,11 @@ T {v1p} 75 -216 0 1 0.15 0.15 {}
 L 4 80 -190 100 -190 {}
 B 5 97.5 -192.5 102.5 -187.5 {name=v1n dir=out}
 T {v1n} 75 -196 0 1 0.15 0.15 {}
+L 4 80 -170 100 -170 {}
+B 5 97.5 -172.5 102.5 -167.5 {name=crossed dir=out}
+T {crossed} 75 -176 0 1 0.15 0.15 {}
+L 4 80 -150 100 -150 {}
+B 5 97.5 -152.5 102.5 -147.5 {name=straight dir=out}
+T {straight} 75 -156 0 1 0.15 0.15 {}
 T {@symname} -75 235 0 0 0.2 0.2 {}
 T {@name} -75 -255 0 0 0.2 0.2 {}

@@ -43,30 +43,6 @@ C {lab_pin.sym} 300 230 0 0 {name=l_xfe_demb8 lab=demb_h8}
 C {lab_pin.sym} 500 -230 0 1 {name=l_xfe_vbe0 lab=vbe0}
 C {lab_pin.sym} 500 -210 0 1 {name=l_xfe_vbe1 lab=vbe1}
 C {integrator1.sym} 800 0 0 0 {name=xint1}
-C {lab_pin.sym} 700 -210 0 0 {name=l_xint1_vdda lab=vdda}
-C {lab_pin.sym} 700 -190 0 0 {name=l_xint1_vss lab=vss}
-C {lab_pin.sym} 700 -170 0 0 {name=l_xint1_vbp lab=vbp}
-C {lab_pin.sym} 700 -150 0 0 {name=l_xint1_vbpc lab=vbpc}
-C {lab_pin.sym} 700 -130 0 0 {name=l_xint1_vcmi lab=vcmi}
-C {lab_pin.sym} 700 -110 0 0 {name=l_xint1_vcmo lab=vcmo}
-C {lab_pin.sym} 700 -90 0 0 {name=l_xint1_vbe0 lab=vbe0}
-C {lab_pin.sym} 700 -70 0 0 {name=l_xint1_vbe1 lab=vbe1}
-C {lab_pin.sym} 700 -50 0 0 {name=l_xint1_p1 lab=p1}
-C {lab_pin.sym} 700 -30 0 0 {name=l_xint1_p1b lab=p1b}
-C {lab_pin.sym} 700 -10 0 0 {name=l_xint1_p2 lab=p2}
-C {lab_pin.sym} 700 10 0 0 {name=l_xint1_p2b lab=p2b}
-C {lab_pin.sym} 700 30 0 0 {name=l_xint1_p1e lab=p1e}
-C {lab_pin.sym} 700 50 0 0 {name=l_xint1_p2e lab=p2e}
-C {lab_pin.sym} 700 70 0 0 {name=l_xint1_fb1 lab=fb1}
-C {lab_pin.sym} 700 90 0 0 {name=l_xint1_nfb1 lab=nfb1}
-C {lab_pin.sym} 700 110 0 0 {name=l_xint1_fb2 lab=fb2}
-C {lab_pin.sym} 700 130 0 0 {name=l_xint1_nfb2 lab=nfb2}
-C {lab_pin.sym} 700 150 0 0 {name=l_xint1_chop1 lab=chop1}
-C {lab_pin.sym} 700 170 0 0 {name=l_xint1_chop1b lab=chop1b}
-C {lab_pin.sym} 700 190 0 0 {name=l_xint1_rst lab=rst_h}
-C {lab_pin.sym} 700 210 0 0 {name=l_xint1_rstb lab=rst_hb}
-C {lab_pin.sym} 900 -210 0 1 {name=l_xint1_v1p lab=v1p}
-C {lab_pin.sym} 900 -190 0 1 {name=l_xint1_v1n lab=v1n}
 C {integrator2.sym} 1200 0 0 0 {name=xint2}
 C {lab_pin.sym} 1100 -150 0 0 {name=l_xint2_vdda lab=vdda}
 C {lab_pin.sym} 1100 -130 0 0 {name=l_xint2_vss lab=vss}
@@ -247,29 +223,6 @@ C {lab_pin.sym} 1700 -80 0 1 {name=l_xcmp_d lab=d_h}
 C {lab_pin.sym} 1700 -60 0 1 {name=l_xcmp_db lab=db_h}
 C {lab_pin.sym} 1700 -40 0 1 {name=l_xcmp_ready lab=ready}
 C {phase_gen.sym} 1200 600 0 0 {name=xpg}
-C {lab_pin.sym} 1100 480 0 0 {name=l_xpg_vdda lab=vdda}
-C {lab_pin.sym} 1100 500 0 0 {name=l_xpg_vss lab=vss}
-C {lab_pin.sym} 1100 520 0 0 {name=l_xpg_en lab=en_h}
-C {lab_pin.sym} 1100 540 0 0 {name=l_xpg_enb lab=en_hb}
-C {lab_pin.sym} 1100 560 0 0 {name=l_xpg_clk lab=clk_h}
-C {lab_pin.sym} 1100 580 0 0 {name=l_xpg_clkb lab=clk_hb}
-C {lab_pin.sym} 1100 600 0 0 {name=l_xpg_rst lab=rst_h}
-C {lab_pin.sym} 1100 620 0 0 {name=l_xpg_ready lab=ready}
-C {lab_pin.sym} 1100 640 0 0 {name=l_xpg_d lab=d_h}
-C {lab_pin.sym} 1100 660 0 0 {name=l_xpg_db lab=db_h}
-C {lab_pin.sym} 1300 480 0 1 {name=l_xpg_strobe lab=strobe}
-C {lab_pin.sym} 1300 500 0 1 {name=l_xpg_p1 lab=p1}
-C {lab_pin.sym} 1300 520 0 1 {name=l_xpg_p1b lab=p1b}
-C {lab_pin.sym} 1300 540 0 1 {name=l_xpg_p2 lab=p2}
-C {lab_pin.sym} 1300 560 0 1 {name=l_xpg_p2b lab=p2b}
-C {lab_pin.sym} 1300 580 0 1 {name=l_xpg_p1e lab=p1e}
-C {lab_pin.sym} 1300 600 0 1 {name=l_xpg_p2e lab=p2e}
-C {lab_pin.sym} 1300 620 0 1 {name=l_xpg_fb1 lab=fb1}
-C {lab_pin.sym} 1300 640 0 1 {name=l_xpg_nfb1 lab=nfb1}
-C {lab_pin.sym} 1300 660 0 1 {name=l_xpg_fb2 lab=fb2}
-C {lab_pin.sym} 1300 680 0 1 {name=l_xpg_nfb2 lab=nfb2}
-C {lab_pin.sym} 1300 700 0 1 {name=l_xpg_chop1 lab=chop1}
-C {lab_pin.sym} 1300 720 0 1 {name=l_xpg_chop1b lab=chop1b}
 C {level_up.sym} 0 600 0 0 {name=xup_clk}
 C {lab_pin.sym} -100 570 0 0 {name=l_xup_clk_vdda lab=vdda}
 C {lab_pin.sym} -100 590 0 0 {name=l_xup_clk_vss lab=vss}
@@ -416,3 +369,54 @@ C {opin.sym} -400 220 0 0 {name=p31 lab=ref_ok}
 C {capa.sym} 3700 0 0 0 {name=Cw_ready value=5f}
 C {lab_pin.sym} 3700 -30 0 0 {name=l_cw_ready_p lab=ready}
 C {lab_pin.sym} 3700 30 0 0 {name=l_cw_ready_m lab=vss}
+C {lab_pin.sym} 1100 480 0 0 {name=l_xpg_vdda lab=vdda}
+C {lab_pin.sym} 1100 500 0 0 {name=l_xpg_vss lab=vss}
+C {lab_pin.sym} 1100 520 0 0 {name=l_xpg_en lab=en_h}
+C {lab_pin.sym} 1100 540 0 0 {name=l_xpg_enb lab=en_hb}
+C {lab_pin.sym} 1100 560 0 0 {name=l_xpg_clk lab=clk_h}
+C {lab_pin.sym} 1100 580 0 0 {name=l_xpg_clkb lab=clk_hb}
+C {lab_pin.sym} 1100 600 0 0 {name=l_xpg_rst lab=rst_h}
+C {lab_pin.sym} 1100 620 0 0 {name=l_xpg_ready lab=ready}
+C {lab_pin.sym} 1100 640 0 0 {name=l_xpg_d lab=d_h}
+C {lab_pin.sym} 1100 660 0 0 {name=l_xpg_db lab=db_h}
+C {lab_pin.sym} 1100 680 0 0 {name=l_xpg_crossed lab=crossed}
+C {lab_pin.sym} 1100 700 0 0 {name=l_xpg_straight lab=straight}
+C {lab_pin.sym} 1300 480 0 1 {name=l_xpg_strobe lab=strobe}
+C {lab_pin.sym} 1300 500 0 1 {name=l_xpg_p1 lab=p1}
+C {lab_pin.sym} 1300 520 0 1 {name=l_xpg_p1b lab=p1b}
+C {lab_pin.sym} 1300 540 0 1 {name=l_xpg_p2 lab=p2}
+C {lab_pin.sym} 1300 560 0 1 {name=l_xpg_p2b lab=p2b}
+C {lab_pin.sym} 1300 580 0 1 {name=l_xpg_p1e lab=p1e}
+C {lab_pin.sym} 1300 600 0 1 {name=l_xpg_p2e lab=p2e}
+C {lab_pin.sym} 1300 620 0 1 {name=l_xpg_fb1 lab=fb1}
+C {lab_pin.sym} 1300 640 0 1 {name=l_xpg_nfb1 lab=nfb1}
+C {lab_pin.sym} 1300 660 0 1 {name=l_xpg_fb2 lab=fb2}
+C {lab_pin.sym} 1300 680 0 1 {name=l_xpg_nfb2 lab=nfb2}
+C {lab_pin.sym} 1300 700 0 1 {name=l_xpg_chop1 lab=chop1}
+C {lab_pin.sym} 1300 720 0 1 {name=l_xpg_chop1b lab=chop1b}
+C {lab_pin.sym} 700 -210 0 0 {name=l_xint1_vdda lab=vdda}
+C {lab_pin.sym} 700 -190 0 0 {name=l_xint1_vss lab=vss}
+C {lab_pin.sym} 700 -170 0 0 {name=l_xint1_vbp lab=vbp}
+C {lab_pin.sym} 700 -150 0 0 {name=l_xint1_vbpc lab=vbpc}
+C {lab_pin.sym} 700 -130 0 0 {name=l_xint1_vcmi lab=vcmi}
+C {lab_pin.sym} 700 -110 0 0 {name=l_xint1_vcmo lab=vcmo}
+C {lab_pin.sym} 700 -90 0 0 {name=l_xint1_vbe0 lab=vbe0}
+C {lab_pin.sym} 700 -70 0 0 {name=l_xint1_vbe1 lab=vbe1}
+C {lab_pin.sym} 700 -50 0 0 {name=l_xint1_p1 lab=p1}
+C {lab_pin.sym} 700 -30 0 0 {name=l_xint1_p1b lab=p1b}
+C {lab_pin.sym} 700 -10 0 0 {name=l_xint1_p2 lab=p2}
+C {lab_pin.sym} 700 10 0 0 {name=l_xint1_p2b lab=p2b}
+C {lab_pin.sym} 700 30 0 0 {name=l_xint1_p1e lab=p1e}
+C {lab_pin.sym} 700 50 0 0 {name=l_xint1_p2e lab=p2e}
+C {lab_pin.sym} 700 70 0 0 {name=l_xint1_fb1 lab=fb1}
+C {lab_pin.sym} 700 90 0 0 {name=l_xint1_nfb1 lab=nfb1}
+C {lab_pin.sym} 700 110 0 0 {name=l_xint1_fb2 lab=fb2}
+C {lab_pin.sym} 700 130 0 0 {name=l_xint1_nfb2 lab=nfb2}
+C {lab_pin.sym} 700 150 0 0 {name=l_xint1_chop1 lab=chop1}
+C {lab_pin.sym} 700 170 0 0 {name=l_xint1_chop1b lab=chop1b}
+C {lab_pin.sym} 700 190 0 0 {name=l_xint1_rst lab=rst_h}
+C {lab_pin.sym} 700 210 0 0 {name=l_xint1_rstb lab=rst_hb}
+C {lab_pin.sym} 900 -210 0 1 {name=l_xint1_v1p lab=v1p}
+C {lab_pin.sym} 900 -190 0 1 {name=l_xint1_v1n lab=v1n}
+C {lab_pin.sym} 900 -170 0 1 {name=l_xint1_crossed lab=crossed}
+C {lab_pin.sym} 900 -150 0 1 {name=l_xint1_straight lab=straight}

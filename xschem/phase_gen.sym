@@ -40,6 +40,12 @@ T {d} -75 34 0 0 0.15 0.15 {}
 L 4 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=db dir=in}
 T {db} -75 54 0 0 0.15 0.15 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=crossed dir=in}
+T {crossed} -75 74 0 0 0.15 0.15 {}
+L 4 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=straight dir=in}
+T {straight} -75 94 0 0 0.15 0.15 {}
 L 4 80 -120 100 -120 {}
 B 5 97.5 -122.5 102.5 -117.5 {name=strobe dir=out}
 T {strobe} 75 -126 0 1 0.15 0.15 {}
