@@ -5,10 +5,11 @@ comparator decision time and sign
 
 .param vcm={vdd/2}
 
-* supply, and en high through 1 kohm as level_up drives it
+* supply, and en and rstb high through 1 kohm as level_up drives them
 vsupply vdda 0 {vdd}
 venable enh 0 {vdd}
 renable enh en 1k
+rrun enh rstb 1k
 
 * Each input comes from an integrator output. The OTA is estimated as
 * 10 kohm in series, and the integrating and next-stage sampling
@@ -46,14 +47,24 @@ vstrobe sdrive 0 pulse(0 {vdd} 0.8u 3n 3n 60n 1u)
 rstrobe sdrive strobe 1k
 cstrobe strobe 0 20f
 
-xdut vdda 0 en v1p v1n v2p v2n strobe d db comparator
+xdut vdda 0 en rstb v1p v1n v2p v2n strobe d db ready comparator
 
 * next stage, the DAC drivers in phase_gen, about four hv gates on each output
 cd d 0 10f
 cdb db 0 10f
 
+* phase_gen's latch side that ready pulls down, through the set device with clk high
+* The keeper PMOS stays on here, where the real latch would flip and turn it off, so ready
+* settles a little above ground during the strobe and returns high once the strobe falls.
+* It has its own supply, so the comparator's charge is read alone.
+vsupplylatch vddlatch 0 {vdd}
+xlatchset latch vddlatch ready 0 sg13_hv_nmos w=3u l=0.45u
+xlatchkeep latch 0 vddlatch vddlatch sg13_hv_pmos w=0.5u l=0.45u
+clatch latch 0 40f
+cready ready 0 5f
+
 .tran 0.5n 7u
-.save v(vdda) v(v1p) v(v1n) v(strobe) v(d) v(db) i(vsupply)
+.save v(vdda) v(v1p) v(v1n) v(strobe) v(d) v(db) v(ready) i(vsupply)
 
 .control
 run
@@ -75,6 +86,14 @@ meas tran td3 when v(d)=$&half rise=1 from=ts3
 meas tran td4 when v(d)=$&half fall=1 from=ts4
 meas tran td5 when v(d)=$&half rise=1 from=ts5
 meas tran td6 when v(d)=$&half fall=1 from=ts6
+
+* completion of the same six decisions
+meas tran tr1 when v(ready)=$&half fall=1 from=ts1
+meas tran tr2 when v(ready)=$&half fall=1 from=ts2
+meas tran tr3 when v(ready)=$&half fall=1 from=ts3
+meas tran tr4 when v(ready)=$&half fall=1 from=ts4
+meas tran tr5 when v(ready)=$&half fall=1 from=ts5
+meas tran tr6 when v(ready)=$&half fall=1 from=ts6
 
 * decisions held just before the next strobe
 meas tran dv1 find v(d) at=2.7u
@@ -101,6 +120,13 @@ let t6 = (td6 - ts6)*1e9
 let rise_ns = max(max(t1, t3), t5)
 let fall_ns = max(max(t2, t4), t6)
 let slow_ns = max(rise_ns, fall_ns)
+let r1 = (tr1 - ts1)*1e9
+let r2 = (tr2 - ts2)*1e9
+let r3 = (tr3 - ts3)*1e9
+let r4 = (tr4 - ts4)*1e9
+let r5 = (tr5 - ts5)*1e9
+let r6 = (tr6 - ts6)*1e9
+let ready_ns = max(max(max(r1, r2), max(r3, r4)), max(r5, r6))
 let d_v1_plus_1mv = dv1 gt $&half
 let d_v1_minus_1mv = dv2 gt $&half
 let d_v2_plus_1mv = dv3 gt $&half
@@ -121,6 +147,7 @@ echo "d_sum_minus_1mv = $&d_sum_minus_1mv"
 echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"
 echo "decision_ns = $&slow_ns"
+echo "ready_ns = $&ready_ns"
 echo "kickback_dm_mv = $&kickback_dm_mv"
 echo "kickback_cm_mv = $&kickback_cm_mv"
 echo "charge_pc = $&charge_pc"

@@ -270,7 +270,8 @@ while j < 18
     end
   end
 
-  * the window is shut across each rising edge and open before each falling one
+  * the window is shut across each rising edge, opens after the top plates, and is open before
+* each falling edge
   let tbefore = tedge - 1n
   let tafter = tedge + 5n
   meas tran wbefore find v(winlogic) at=$&tbefore
@@ -284,7 +285,7 @@ while j < 18
       let win_errors = win_errors + 1
     end
     meas tran twin when v(winlogic)=$&halfd rise=1 from=$&tedge
-    let win_open_min = min(win_open_min, twin - tstrobedown)
+    let win_open_min = min(win_open_min, twin - toldefall)
   end
   echo "gap $&j: decision $&dbit, instant $&settle_max"
   let j = j + 1

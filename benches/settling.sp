@@ -7,14 +7,15 @@ Settling of integrator1 on its largest step
 .include $ROOT/spice/ptat_ref.spice
 .include $ROOT/spice/frontend.spice
 .include $ROOT/spice/phase_gen.spice
+.include $ROOT/spice/comparator.spice
 .include $ROOT/spice/level_up.spice
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 
-* Hold trtol at 1, as phase_gen's own bench does and as ngspice does by itself in the converter
-* decks. At the default of 7 the run stops with a timestep too small when a timer of phase_gen
-* ends.
+* Hold trtol at 1, as ngspice does by itself in the converter decks.
 .options trtol=1
+
+.param vcm={vdd/2}
 
 * supplies, integrator1 on its own source to read its current
 vdda vdda 0 {vdd}
@@ -50,32 +51,47 @@ rchopb vdda chopb 10k
 xfe vdda 0 vbp vbpc chop chopb dem0 dem1 dem2 dem3 dem4 dem5 dem6 dem7 dem8
 + demb0 demb1 demb2 demb3 demb4 demb5 demb6 demb7 demb8 vbe0 vbe1 frontend
 
-* en, clock and reset from the logic at vddd through 1 kOhm with 2 ns edges
+* en, clock and reset from the logic, a buffer and an inverter cell each, fed through 1 kOhm
+* with 2 ns edges
 * en rises at 0.5 us and clock k at 1 us + k*10 us. rst is high for clocks 0 and 1 and falls
-* 5 ns after the edge of clock 2.
+* 50 ns before the edge of clock 2, so that the comparator decides that gap rather than the
+* completion forced by rst, which would give d = 0.
 vensrc ensrc 0 pwl(0 0 0.5u 0 0.502u {vddd})
-rensrc ensrc enlogic 1k
-xenup vddd vdda 0 enlogic en enb level_up
+rensrc ensrc enbuf 1k
+xenbuf enlogic enbuf vddd 0 sg13g2_buf_1
+xeninv enlogicb enbuf vddd 0 sg13g2_inv_1
+xenup vdda 0 enlogic enlogicb en enb level_up
 vclksrc clksrc 0 pulse(0 {vddd} 1u 2n 2n 4.998u 10u)
-rclksrc clksrc clklogic 1k
-xclkup vddd vdda 0 clklogic clk clkb level_up
-vrstsrc rstsrc 0 pwl(0 {vddd} 21.005u {vddd} 21.007u 0)
-rrstsrc rstsrc rstlogic 1k
-xrstup vddd vdda 0 rstlogic rst rstb level_up
+rclksrc clksrc clkbuf 1k
+xclkbuf clklogic clkbuf vddd 0 sg13g2_buf_1
+xclkinv clklogicb clkbuf vddd 0 sg13g2_inv_1
+xclkup vdda 0 clklogic clklogicb clk clkb level_up
+vrstsrc rstsrc 0 pwl(0 {vddd} 20.95u {vddd} 20.952u 0)
+rrstsrc rstsrc rstbuf 1k
+xrstbuf rstlogic rstbuf vddd 0 sg13g2_buf_1
+xrstinv rstlogicb rstbuf vddd 0 sg13g2_inv_1
+xrstup vdda 0 rstlogic rstlogicb rst rstb level_up
 
-* d = 1 throughout
-rd vdda d 10k
-rdb 0 db 10k
+* comparator, its inputs 50 mV apart so that d = 1 once rst has fallen
+xcomp vdda 0 en rstb cmp1p cmp1n cmp2p cmp2n strobe d db ready comparator
+vcmp1p scmp1p 0 {vcm+25m}
+vcmp1n scmp1n 0 {vcm-25m}
+vcmp2 scmp2 0 {vcm}
+rcmp1p scmp1p cmp1p 10k
+rcmp1n scmp1n cmp1n 10k
+rcmp2p scmp2 cmp2p 10k
+rcmp2n scmp2 cmp2n 10k
+ccmp1p cmp1p 0 1p
+ccmp1n cmp1n 0 1p
+ccmp2p cmp2p 0 1p
+ccmp2n cmp2n 0 1p
 
 * phases
-* strobe and retime load the comparator and the ten level_sync pass gates, estimated.
-xpg vdda 0 vbp en clk rst d db p1 p1b p2 p2b p1e p2e strobe
-+ fb1 nfb1 fb2 nfb2 chop1 chop1b retime bit0 bit1 phase_gen
-cstrobe strobe 0 20f
-cretime retime 0 80f
+xpg vdda 0 en enb clk clkb rst ready d db crossed straight strobe p1 p1b p2 p2b p1e p2e
++ fb1 nfb1 fb2 nfb2 chop1 chop1b phase_gen
 
 * integrator1
-xint1 vdda1 0 vbp vbpc vcmi vcmo vbe0 vbe1 p1 p1b p2 p2b p1e p2e fb1 nfb1 fb2 nfb2 chop1 chop1b rst rstb v1p v1n integrator1
+xint1 vdda1 0 vbp vbpc vcmi vcmo vbe0 vbe1 p1 p1b p2 p2b p1e p2e fb1 nfb1 fb2 nfb2 chop1 chop1b rst rstb v1p v1n crossed straight integrator1
 
 * loads: integrator2, and the comparator input estimated at 20 fF a side
 xint2 vdda 0 vbp vbpc vcmi vcmo v1p v1n p1 p1b p2 p2b p1e p2e rst rstb v2p v2n integrator2
@@ -86,7 +102,7 @@ ccompn v1n 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v1p v1n p1 vbe0 vbe1 vsup1#branch
+save v1p v1n p1 vbe0 vbe1 d vsup1#branch
 tran 5n 26u
 let out = v(v1p) - v(v1n)
 let window = v(p1)
@@ -94,12 +110,14 @@ wrdata settle.txt out window
 
 * quantities the figure rests on
 meas tran step_v find out at=26u
+meas tran d_v find v(d) at=26u
 meas tran vbe0_v find v(vbe0) at=26u
 let dvbe = v(vbe0) - v(vbe1)
 meas tran dvbe_v find dvbe at=26u
 meas tran i_int1_a avg vsup1#branch from=21.5u to=26u
 let i_int1_ua = -i_int1_a*1e6
 echo "step_v = $&step_v"
+echo "d_v = $&d_v"
 echo "vbe0_v = $&vbe0_v"
 echo "dvbe_v = $&dvbe_v"
 echo "i_int1_ua = $&i_int1_ua"

@@ -75,7 +75,7 @@ rrstb srstb rstb 500
 * integrator1 in its three parts, joined through the probe
 xota vdda1 0 vbp vbpc gp gn opx onx ctrl vbn integrator1_ota
 xcmfb vdda1 0 vcmo vbn p1 p1b p2 p2b op on ctrl integrator1_cmfb
-xnetwork vdda1 0 vcmi vbe0 vbe1 p1 p1b p2 p2b p1e p2e fb1 nfb1 fb2 nfb2 chop1 chop1b rst rstb v1p v1n gp gn op on integrator1_network
+xnetwork vdda1 0 vcmi vbe0 vbe1 p1 p1b p2 p2b p1e p2e fb1 nfb1 fb2 nfb2 chop1 chop1b rst rstb v1p v1n gp gn op on crossed straight integrator1_network
 
 * Tian probe
 vinjp opx op dc 0 ac {avp}

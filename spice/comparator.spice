@@ -9,13 +9,13 @@ xtail tail strobe tailr vss sg13_hv_nmos w=4u l=0.45u
 xtailr tailr rstb vss vss sg13_hv_nmos w=4u l=0.45u
 
 * summing input pairs, equal so the decision is on v1 + v2
-* 4u x 1u keeps the offset of each pair near 3 mV (1 sigma). The minus side is 1 % wider,
-* so that the balanced inputs of reset integrators resolve to d = 0 at once rather than
-* hang in the latch; the loop's two integrators make this offset harmless.
+* 4u x 1u keeps the offset of each pair near 3 mV (1 sigma). The balanced inputs of reset
+* integrators in the first gap after rst may leave the latch undecided; phase_gen's fallback
+* then ends that gap, and d keeps the 0 that rst left in the SR latch.
 xin1p left v1p tail vss sg13_hv_nmos w=4u l=1u
 xin2p left v2p tail vss sg13_hv_nmos w=4u l=1u
-xin1n right v1n tail vss sg13_hv_nmos w=4.04u l=1u
-xin2n right v2n tail vss sg13_hv_nmos w=4.04u l=1u
+xin1n right v1n tail vss sg13_hv_nmos w=4u l=1u
+xin2n right v2n tail vss sg13_hv_nmos w=4u l=1u
 
 * regenerative latch
 xlatnp outp outn left vss sg13_hv_nmos w=1u l=0.45u
