@@ -327,6 +327,14 @@ def convert(mode):
     ramp = mode == "ramp"
     began = time.time()
 
+    # Refuse the fine conversions that only model_agreement reads
+    # At the slow and fast corners a fine conversion serves no row but model_agreement, whose
+    # model_gap_c needs the real-number model, which is not built. The run would cost half an hour
+    # of CI and still give no figure, so it fails at once and the row stays on the pending list.
+    if mode == "fine" and setting("SIGNOFF_CORNER") != "tt":
+        raise RuntimeError(f"no fine conversion at corner {setting('SIGNOFF_CORNER')}: it serves only "
+                           "model_agreement, and the real-number model is not built")
+
     if mode == "ripple":
         runs = {tag: start_run("fine", tag == "ripple", folder, tag) for tag in ("clean", "ripple")}
         results = {tag: finish_run(process, folder, tag) for tag, process in runs.items()}

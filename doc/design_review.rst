@@ -81,3 +81,33 @@ After the first whole-converter runs, the changed parts of the plan were reviewe
      - none, the case does not hold here
      - No change. The top plates of Cs and Cfb switch between vcmi and the summing node whatever d is, so the offset charge alternates each half clock and falls in the sinc3 null.
      - offset_chop at tt, run by hand with the first candidate of the clock path: with 5 mV in series with one OTA1 input, the part of the offset's effect on v1 that depends on d was below 0.1 uV of equivalent dVBE for three decision patterns, against about 250 uV that the case predicts. On the current circuits that deck stops with a timestep too small at 31 us, so the case has no figure from them (offset_chop_run on the pending list).
+
+Third review
+------------
+
+The third review read the measured cost of the converter runs against the clock path that caused it, and the changed parts of the plan that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The clock path's timers set the cost of every converter run. A half clock spent about 250, 240 and 240 accepted time points in 0 to 30, 30 to 100 and 100 to 300 ns after the edge, in five clusters of transitions, three of them at the ends of current-starved timer ramps. The benches needed a grid of 17 breakpoints a half clock and a 50 ns largest step to finish, and a fine conversion took 46 to 58 minutes.
+     - serious
+     - phase_gen is self-timed, with two switching instants a half clock. The clock edge drops the early phase and the phase, the strobe rises with them, and the comparator's completion flips the phase latch (chop1). The next phase rises once integrator1's chopper drive reports its new state. No timer, RC line or delay chain sets a time of its own. The converter benches run without the grid and with a 250 ns largest step.
+     - phase_gen_timing at tt, slow and fast: gap 8.7 to 9.1 ns, second instant 16.8 to 20.4 ns after the edge, no event later than the fallback's 33.8 to 38.2 ns. The run-time design note tables the accepted points by window of the half clock with the nodes that move most, and the cost of the fine conversion at tt and 25 C.
+   * - The simulation budget of 300 MOS (100 in the clock path) did not match a deck of 468 MOS, of which 203 were phase_gen and the 16 shifters.
+     - serious
+     - The budget is 5 s a clock of one core at about 380 MOS, with at most 120 in the clock path. The comparator's decision is captured by the logic on both clock edges through one level_down, in place of three latches in phase_gen, and the shifters are cross-coupled pairs written from the logic's true and complement outputs.
+     - The deck holds 385 MOS, 114 of them in the clock path (phase_gen 54, three level_up 12, ten level_sync 40, four level_down 8). Every converter bench prints its accepted points, Newton iterations and seconds a clock. The logic testbench checks the capture of both decisions.
+   * - While en is low and just after it rises, the comparator's inputs sit near 0 V and no completion can come, so a fallback timer would end every gap of the wait tens of ns after the edge.
+     - serious
+     - While rst_int is high the comparator's tail is off, d is held at 0 and phase_gen forces the completion with the strobe. The fallback is a slow inverter of the strobe built without bias.
+     - phase_gen_timing's second copy, whose comparator has its inputs at 0 V, counts no transition later than 50 ns after its edge at tt, slow and fast (stuck_errors = 0). The converter benches run their first clocks after en on the same circuits.
+   * - A retime window opened at a second instant and left open across the rising edge lets the logic's DEM and chop change reach the front end as the sample freezes.
+     - serious
+     - The window is the phase p1 shifted down to vddd. It opens at the second instant after the rising edge and closes at the first instant of the falling edge, and the logic gates its set and clear lines with it.
+     - dem_step at tt, slow and fast: the sampled dVBE moved by -0.02, 0.00 and -0.01 uV, and the DEM lines changed 9.0, 11.5 and 9.2 ns after the sampling instant. phase_gen_timing checks the window at every edge (win_errors = 0).
