@@ -59,7 +59,15 @@ rensrc ensrc enbuf 1k
 xenbuf enlogic enbuf vddd 0 sg13g2_buf_1
 xeninv enlogicb enbuf vddd 0 sg13g2_inv_1
 xenup vdda 0 enlogic enlogicb en enb level_up
-vclksrc clksrc 0 pulse(0 {vddd} 1u 2n 2n 4.998u 10u)
+* List the clock's corners in a PWL. ngspice reads a pulse period of 10u one rounding step
+* short, and at 31 us the pulse then set no breakpoint at the end of its rise, which left the
+* first step after the edge at a tenth of the step before it.
+vclksrc clksrc 0 pwl(0 0
++ 1u 0 1.002u {vddd} 6u {vddd} 6.002u 0
++ 11u 0 11.002u {vddd} 16u {vddd} 16.002u 0
++ 21u 0 21.002u {vddd} 26u {vddd} 26.002u 0
++ 31u 0 31.002u {vddd} 36u {vddd} 36.002u 0
++ 41u 0 41.002u {vddd} 46u {vddd} 46.002u 0)
 rclksrc clksrc clkbuf 1k
 xclkbuf clklogic clkbuf vddd 0 sg13g2_buf_1
 xclkinv clklogicb clkbuf vddd 0 sg13g2_inv_1
@@ -129,7 +137,11 @@ foreach pattern a b c
     alterparam rsel$pattern=10k
     alterparam vos=$offset
     reset
-    tran 20n 51u 0 200n
+
+    * Hold the largest step at 5 ns, as in the settling testbench. After 200 ns steps ngspice
+    * entered each clock edge with 0.2 and 0.4 ns and then tried 0.8 ns across the switching of
+    * level_up, where a Newton failure could stop the run.
+    tran 20n 51u 0 5n
     let v1 = v(v1p) - v(v1n)
     let dvbe = v(vbe0) - v(vbe1)
     meas tran v1_start find v1 at=11u

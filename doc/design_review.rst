@@ -80,7 +80,7 @@ After the first whole-converter runs, the changed parts of the plan were reviewe
    * - With one Cfb a side and the chopper toggled at half the decision rate, an OTA1 offset that meets Cfb only when d = 0 mixes with the bitstream down to DC, about 0.6 C at Z = 0.75 for 5 mV.
      - none, the case does not hold here
      - No change. The top plates of Cs and Cfb switch between vcmi and the summing node whatever d is, so the offset charge alternates each half clock and falls in the sinc3 null.
-     - offset_chop at tt, run by hand with the first candidate of the clock path: with 5 mV in series with one OTA1 input, the part of the offset's effect on v1 that depends on d was below 0.1 uV of equivalent dVBE for three decision patterns, against about 250 uV that the case predicts. On the current circuits that deck stops with a timestep too small at 31 us, so the case has no figure from them (offset_chop_run on the pending list).
+     - offset_chop at tt (`signoff sim signoff/lietherm.toml offset_chop --corner tt`) on the self-timed clock path: with 5 mV in series with one OTA1 input, the part of the offset's effect on v1 that depends on d is -0.022 and -0.056 uV of equivalent dVBE for the two patterns that differ from the reference pattern, against about 250 uV that the case predicts, and no decision is wrong. The deck runs with a PWL clock and a 5 ns largest step (design note on the offset_chop stop).
 
 Third review
 ------------
