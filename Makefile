@@ -61,7 +61,7 @@ test-rtl: build/rtl/lietherm_logic_tb.vvp
 	vvp -n $< | tee build/rtl/lietherm_logic_tb.log
 	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/lietherm_logic_tb.log
 
-# The fine conversions outgrow CI's time-outs, so runs by hand get a hundred times the minutes
+# Runs by hand get a hundred times the minutes, so that a loaded machine does not stop them
 build/lietherm_long.toml: signoff/lietherm.toml
 	mkdir -p build
 	(echo 'name = "lietherm"'; sed 's/^patience = 1$$/patience = 100/' $<) > $@

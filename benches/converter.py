@@ -38,8 +38,10 @@ RIPPLE_VPP = 0.1
 # Longest time step of the converter runs. Every event of the clock path ends within 50 ns of its
 # clock edge, so nothing can fall inside a long step.
 MAX_STEP = 250e-9
-# Truncation tolerance at a settled supply. ngspice forces trtol 1 with XSPICE devices.
-XTRTOL = 2
+# Truncation tolerance at a settled supply
+# ngspice forces trtol 1 with XSPICE devices, and xtrtol gives its default of 7 back. The supply
+# ramp keeps trtol 1, where looser settings stopped on earlier clock paths.
+XTRTOL = 7
 LOGIC_OUTPUTS = (["clk_a", "clk_an", "en_a", "en_an", "rst_a", "rst_an", "chop_set", "chop_clr"]
                  + [f"dem_set{i}" for i in range(8, -1, -1)] + [f"dem_clr{i}" for i in range(8, -1, -1)] + ["done"])
 TOP_PINS = (["clk_a", "clk_an", "en_a", "en_an", "rst_a", "rst_an", "chop_set", "chop_clr"]

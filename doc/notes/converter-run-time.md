@@ -108,6 +108,62 @@ Each run lasts about 1.735 ms, 173.5 clocks with the start, the wait and the rea
 
 Run 14 read 0.020 C below its own front end. Run 15 ran to done with the same code, but its operating point at vdda 0 V came from true gmin stepping after the dynamic stepping had failed, so the bench failed it and printed no figures; the ramp deck keeps ngspice's default gminfactor (note on the converter operating point). Run 16 repeated run 14 on the committed deck and gave the same code and an error of -0.0195 C. On the circuits of commit 1d05c1e and on the 250 ns step the same run stopped at 373.7 us, with vdda at 1.23 V.
 
+## The self-timed clock path
+
+phase_gen has two switching instants a half clock and no timer (design note on the self-timed clock path), the decisions are captured by the logic, and the shifters are cross-coupled pairs. The deck holds 385 MOS, 114 of them in the clock path, against 468 and 203 before. Without timers nothing is pending after the second instant, so the converter decks run without the breakpoint grid and with a 250 ns largest step.
+
+All runs below ran on the same 8-core machine with `signoff sim signoff/lietherm.toml convert_fast --corner tt --at temp=25` (fast) or the same command on `build/lietherm_long.toml` with convert_fine (fine), beside four to ten other single-thread simulations. CPU seconds depend strongly on that load here: run 34 took 2.7 ms an iteration beside about six other runs and run 35 3.8 ms beside about nine, so Newton iterations a clock are the figure to compare.
+
+| Run | Deck | Accepted a clock | Rejected a clock | Newton iterations a clock | CPU s | s a clock |
+|---|---|---|---|---|---|---|
+| 33 | commit de4f727 (timers, grid, 50 ns, xtrtol 2), fast | 1,562 | 524 | 6,771 | 1,153 | 22.3 |
+| 34 | self-timed clock path, xtrtol 2, fast | 940 | 341 | 4,355 | 636 | 11.9 |
+| 35 | as run 34, xtrtol 3, fast | 819 | 303 | 3,900 | 797 | 15.0 |
+| 36 | as run 34, xtrtol 4, fast | 746 | 280 | 3,629 | 772 | 14.5 |
+| 37 | as run 34, xtrtol 5, fast | 691 | 262 | 3,401 | 491 | 9.2 |
+| 38 | as run 34, xtrtol 7, fast | 615 | 231 | 3,083 | 454 | 8.5 |
+| 39 | as run 34, fine | 986 | 363 | 4,597 | 2,330 | 13.8 |
+| 40 | as run 38, fine | 643 | 246 | 3,246 | 1,250 | 7.6 |
+
+Runs 33 to 38 gave code 7200 (runs 34 to 38 an error of 0.031 C against their front end). Fine runs 39 and 40 read 24.990 and 25.001 C (codes 487755 and 487784), within 0.011 C of each other, so the converter decks at a settled supply now run at xtrtol 7, ngspice's own trtol. The supply ramp of convert_ramp keeps trtol 1, where looser settings stopped on the earlier clock paths and which was not rerun here.
+
+xtrtol 7 was run as a fast conversion at every crossing of corner and temperature. All nine finished:
+
+| Corner | -40 C | 25 C | 125 C |
+|---|---|---|---|
+| tt, error (C) and Newton iterations a clock | 0.034, 3,196 | 0.031, 3,083 | 0.002, 6,843 |
+| slow | 0.078, 3,127 | -0.069, 3,113 | -0.154, 2,964 |
+| fast | -0.126, 3,202 | 0.026, 3,133 | 0.038, 7,265 |
+
+## Where the points go now
+
+`python3 benches/point_windows.py` saves every node over two conversion clocks from clock 20 and folds the accepted points by the time after the clock edge. It was run with signoff's environment through a scratch configuration that adds it as a bench to build/lietherm_long.toml. The table gives the accepted points a half clock in each window, at tt.
+
+| Window of the half clock | xtrtol 2, 25 C | xtrtol 7, 25 C | xtrtol 7, 125 C | Nodes that move most (xtrtol 7, 25 C) |
+|---|---|---|---|---|
+| 0 to 30 ns | 442.3 | 279.8 | 265.3 | the comparator's left, right and clrb, its completion devices |
+| 30 to 100 ns | 21.0 | 15.0 | 20.3 | OTA1's folding nodes |
+| 100 to 300 ns | 11.3 | 7.5 | 6.0 | OTA1's folding nodes, integrator2's bottom plates |
+| the rest (4.7 us) | 24.5 | 22.8 | 46.8 | phase_gen's NAND stack midpoints (p1ym, p2ym), the comparator's tail |
+| Newton iterations an accepted point | 4.58 | 4.96 | 10.37 | |
+
+Binned by nanosecond at xtrtol 2, the points of the first window lie between 2 and 14 ns after the edge, in the order of the chain: the clock's level_up (2 to 3 ns), the early phase and the phase (3 to 5 ns), the strobe and the comparator's regeneration (4 to 6 ns), the phase latch and the chopper drive (6 to 9 ns), the next phase (9 to 10 ns), the comparator's precharge (10 to 12 ns), and the DEM shifters and the front end (12 to 14 ns). The grid's points that moved no node are gone: three points a half clock move no node by 10 uV.
+
+At tt and fast and 125 C, every long step of the quiet stretch costs about twice the Newton iterations. Reduced decks of the tt, 125 C fast conversion to 120 us, run by hand from its run folder, show that the extra iterations are spent on nodes near 0 V, whose convergence test is set by vntol (1 uV):
+
+| Reduced deck, 120 us | Newton iterations | Accepted points |
+|---|---|---|
+| 125 C, as in the bench | 65,341 | 6,089 |
+| 125 C, largest step 100 ns | 46,356 | 6,292 |
+| 125 C, largest step 50 ns | 32,734 | 7,345 |
+| 125 C, abstol 1e-11 | 65,161 | 6,087 |
+| 125 C, itl4 30 | 65,341 | 6,089 |
+| 125 C, a precharge PMOS on the comparator's tail | 64,858 | 6,076 |
+| 125 C, vntol 10 uV | 31,125 | 5,611 |
+| 25 C, as in the bench | 29,435 | 5,996 |
+| 25 C, largest step 100 ns | 31,008 | 6,603 |
+| 25 C, vntol 10 uV | 29,105 | 5,990 |
+
 ## What remains
 
 At xtrtol 2 a fine conversion costs about 1,620 accepted points and 16 s a clock (run 27), twice the budget's 800 points and three times its 5 s. Run 10 takes 16 % more points a clock than run 6, for the grid, the shorter step and phase_gen without its snap PMOS together, which were not measured apart; that is the price of runs that finish. A fine conversion therefore stays out of CI (conversion_fine, ripple_shift and model_agreement on the pending list), and the cut that remains is in the devices and switching events of the clock path (section Where the points go).
