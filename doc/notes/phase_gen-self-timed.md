@@ -34,3 +34,14 @@ From `signoff sim signoff/lietherm.toml phase_gen_timing --corner C`, on the cir
 | error counts (en low, chop1, decisions, DAC drivers, logic's d, window, copy at 0 V) | all 0 | all 0 | all 0 |
 
 The clock path holds 114 MOS: phase_gen 54, three level_up 12, ten level_sync 40 and four level_down 8.
+
+The same deck at the crossings, from `signoff sim build/crossings.toml phase_gen_timing --corner C` with a scratch configuration that adds these corners to signoff/lietherm.toml:
+
+| Crossing | Process, vdda, vddd, temperature, passives and HBT | Gap, min and max (ns) | Second instant (ns) | Fallback (ns) | Error counts |
+|---|---|---|---|---|---|
+| fast and hot at low supply | ff, 3.0 V, 1.08 V, 125 C, bcs | 10.94, 12.53 | 21.02 | 42.49 | all 0 |
+| slow and cold at high supply | ss, 3.6 V, 1.32 V, -40 C, wcs | 7.58, 8.81 | 15.83 | 30.36 | all 0 |
+| slow with fast passives | ss, 3.0 V, 1.08 V, -40 C, bcs | 8.99, 10.49 | 20.39 | 35.65 | all 0 |
+| fast with slow passives | ff, 3.6 V, 1.32 V, 125 C, wcs | 9.06, 10.61 | 17.31 | 38.32 | all 0 |
+
+Every transition of both copies ends within 50 ns of its clock edge at the three corners and the four crossings.
