@@ -98,7 +98,7 @@ The third review read the measured cost of the converter runs against the clock 
    * - The clock path's timers set the cost of every converter run. A half clock spent about 250, 240 and 240 accepted time points in 0 to 30, 30 to 100 and 100 to 300 ns after the edge, in five clusters of transitions, three of them at the ends of current-starved timer ramps. The benches needed a grid of 17 breakpoints a half clock and a 50 ns largest step to finish, and a fine conversion took 46 to 58 minutes.
      - serious
      - phase_gen is self-timed, with two switching instants a half clock. The clock edge drops the early phase and the phase, the strobe rises with them, and the comparator's completion flips the phase latch (chop1). The next phase rises once integrator1's chopper drive reports its new state. No timer, RC line or delay chain sets a time of its own. The converter benches run without the grid and with a 250 ns largest step.
-     - phase_gen_timing at tt, slow and fast: gap 8.7 to 9.1 ns, second instant 16.8 to 20.4 ns after the edge, no event later than the fallback's 33.8 to 38.2 ns. The run-time design note tables the accepted points by window of the half clock with the nodes that move most, and the cost of the fine conversion at tt and 25 C.
+     - phase_gen_timing at tt, slow and fast: gap 8.7 to 9.1 ns, second instant 16.8 to 20.4 ns after the edge, the copy whose comparator cannot decide ends its gaps 33.8 to 38.2 ns after the edge, and 42.5 ns at the latest at the crossings. The run-time design note tables the accepted points by window of the half clock with the nodes that move most, and the cost of the fine conversion at tt and 25 C.
    * - The simulation budget of 300 MOS (100 in the clock path) did not match a deck of 468 MOS, of which 203 were phase_gen and the 16 shifters.
      - serious
      - The budget is 5 s a clock of one core at about 380 MOS, with at most 120 in the clock path. The comparator's decision is captured by the logic on both clock edges through one level_down, in place of three latches in phase_gen, and the shifters are cross-coupled pairs written from the logic's true and complement outputs.

@@ -44,4 +44,4 @@ The same deck at the crossings, from `signoff sim build/crossings.toml phase_gen
 | slow with fast passives | ss, 3.0 V, 1.08 V, -40 C, bcs | 8.99, 10.49 | 20.39 | 35.65 | all 0 |
 | fast with slow passives | ff, 3.6 V, 1.32 V, 125 C, wcs | 9.06, 10.61 | 17.31 | 38.32 | all 0 |
 
-Every transition of both copies ends within 50 ns of its clock edge at the three corners and the four crossings.
+In both copies the next phase is fully up within 50 ns of its clock edge at the three corners and the four crossings, at most 42.5 ns after it (the copy whose comparator cannot decide, at the fast crossing at low supply).
