@@ -86,7 +86,7 @@ def deck(speed, ripple, folder, tag, stop_clock=None, ramp=False):
         "* 45 trial decks at full supply, but failed the dynamic stepping with vdda at 0 V, where the",
         "* default converged (design note on the converter operating point).",
         "* At 125 C the long steps spent twice the Newton iterations on nodes near 0 V, whose test",
-        "* is vntol alone; 10 uV halved them and left the codes unchanged (note on converter run time).",
+        "* is vntol alone; 10 uV halved them and moved fine readings by 0.006 C at most (note on converter run time).",
         ".options klu gmin=3e-12 rshunt=1e12" + ("" if ramp else " gminfactor=2 vntol=1e-5"),
         "",
         "* supplies, vdda settled from the start or on the slowest ramp allowed",

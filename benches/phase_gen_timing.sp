@@ -95,7 +95,7 @@ rsrc2n s2 v2n 10k
 cload2p v2p 0 1p
 cload2n v2n 0 1p
 
-* the decision and the retime window go to the logic through level_down into buffer cells
+* the decision and the window go to the logic through level_down into buffer cells
 xddown vddd 0 db dlogic level_down
 xwindown vddd 0 p1b winlogic level_down
 xdload dlogicin dlogic vddd 0 sg13g2_buf_1

@@ -59,8 +59,8 @@ After the first whole-converter runs, the changed parts of the plan were reviewe
      - The converter benches fail a run whose operating point needed a transient or failed its stepping, at every corner. The decks still need a 1 Tohm shunt on every node and a finer gmin stepping (gminfactor 2): about 60 nodes between two off devices have no level while en is low, which stays open. A trial that held about 40 of them made the operating point fail at four of nine crossings and was not kept (design note on the converter operating point).
    * - At the slow corner the logic's dem and chop reach the front end up to 2.4 ns after the clock edge, while p2e falls 1.8 ns after it, so a DEM step can move the sampled VBE by about 0.2 mV.
      - serious
-     - Clocked shifters (level_sync) pass dem and chop only while retime is high, from the second switching instant, after the top plates have opened.
-     - dem_step, at tt and slow, kept as the row dem_step_shift (within 5 uV) of the project's own review configuration.
+     - Clocked shifters (level_sync) pass dem and chop only while a retime window is open, from the second switching instant, after the top plates have opened. The third review moved the window's end (below).
+     - dem_step, at tt, slow and fast, kept as the row dem_step_shift (within 5 uV) of the project's own review configuration.
    * - The settling row is met only with an ideal bias. With 0.707 uA from ptat_ref at the slow corner the deck gives 2.10 us against 2.0 us.
      - serious
      - settling, stability_int1 and stability_int2 take ptat_ref as transistors, and settling also frontend and phase_gen. integrator1 is mended for at least 10 % margin on the schematic.

@@ -9,9 +9,9 @@ lietherm is a temperature-to-digital converter hard macro for IHP SG13G2 microco
       start-up,         sources, 9 npn13G2,    Cs = 5 Cu,        +---> comparator <--+
       ref_ok)           DEM mux)               Cfb = Cu, CI = 3 Cu)      | d
                            ^ dem, chop              ^ d                  |
-              level_sync --+ retime                 |                   |
+              level_sync --+ win                    |                   |
  clk, en, rst_int --> level_up --> phase_gen -- p1 p2 p1e p2e strobe chop1 -+
-                                                  level_down -- bit0, bit1, ref_ok
+                                                  level_down -- d, win, ref_ok
  vddd -- logic: control, sinc3 decimator -- code, done
             ^ start speed en rst_n
 ```
@@ -24,22 +24,22 @@ with S the code, k = 5, M = 106 (fine) or 26 (fast), and the batch constants alp
 
 ## Results
 
-Every figure below comes from the schematic netlists simulated on transistors. No block is laid out yet and the real-number model does not exist yet, so no figure comes from an extracted layout or from the model. The table gives CI's `signoff run signoff/lietherm.toml` on commit 208ecc2 (8 cores, one thread a run), whose circuits and CI benches are those of this commit.
+Every figure below comes from the schematic netlists simulated on transistors. No block is laid out yet and the real-number model does not exist yet, so no figure comes from an extracted layout or from the model. The table gives CI's `signoff run signoff/lietherm.toml` on commit 60b5cc4 (8 cores, one thread a run), whose circuits and CI benches are those of this commit.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | startup (start_us) | at most 50 us | 3.79 | 6.45 | 6.21 |
 | supply_shift (shift_c) | within 0.3 C | -0.033 | -0.026 | -0.043 |
-| settling (settle_us) | at most 2 us at slow | | 1.35 | |
+| settling (settle_us) | at most 2 us at slow | | 1.12 | |
 | stability_int1 (pm_dm_deg, pm_cm_deg) | at least 60, 45 deg | 99.8, 94.9 | 99.6, 95.4 | 100.1, 94.7 |
 | stability_int2 (pm_dm_deg, pm_cm_deg) | at least 60, 45 deg | 86.3, 66.8 | 86.5, 66.8 | 85.9, 66.6 |
-| conversion_fast (error_c) at -40, 25, 125 C | within 1.5 C | -0.03, 0.03, 0.11 | 0.24, 0.13, 0.02 | -0.49, 0.10, -0.01 |
-| dem_step_shift (shift_uv, signoff/review.toml) | within 5 uV | -0.99 | 0.57 | |
-| supply_current (total_ua) | at most 80 uA | 35.66 | | |
-| conversion_fine (error_c) at -40, 25, 125 C | within 1.0 C | not measured in CI (-0.19, -0.06, 0.10 by hand) | | |
-| ripple_shift (shift_c) | within 0.2 C | not measured | | |
+| conversion_fast (error_c) at -40, 25, 125 C | within 1.5 C | 0.03, 0.03, 0.00 | 0.08, -0.07, -0.15 | -0.23, 0.03, 0.04 |
+| conversion_fine (error_c) at -40, 25, 125 C | within 1.0 C | -0.064, -0.005, 0.065 | | |
+| ripple_shift (shift_c) | within 0.2 C | -0.006 | | |
+| supply_current (total_ua) | at most 80 uA | 29.19 | | |
+| dem_step_shift (shift_uv, signoff/review.toml) | within 5 uV | -0.02 | 0.00 | -0.01 |
 
-The fast conversions at tt gave codes 4947, 7200 and 12280 at -40, 25 and 125 C (Z = 0.2815, 0.4097 and 0.6987 against 0.2815, 0.4096 and 0.6983 from the same runs' front-end voltages). supply_current's 35.66 uA is 35.33 uA from vdda and 0.0009 uA into the shifters from vddd over ten conversion clocks, and 0.33 uA for the logic alone over six clocks of its own run on the synthesized netlist. A fine conversion costs 16 to 20 s a clock on a loaded core, 46 to 58 minutes with its wait, so convert_fine and ripple run out of the one minute that CI gives them. Run by hand at tt, fine conversions read errors of -0.19, -0.06 and 0.10 C at -40, 25 and 125 C (runs 32, 27 and 31 of the run-time design note), and the first fast reading after a 1 ms vdda ramp came 0.020 C below the reading of its own front-end voltages (runs 14 and 16). Every open row is on the pending list with its reason.
+The fast conversions at tt gave codes 4949, 7200 and 12273 at -40, 25 and 125 C (Z = 0.2816, 0.4097 and 0.6983 against 0.2815, 0.4096 and 0.6983 from the same runs' front-end voltages). supply_current's 29.19 uA is 28.81 uA from vdda and 0.0004 uA into the shifters from vddd over ten conversion clocks, and 0.38 uA for the logic alone over six clocks of its own run on the synthesized netlist. A fine conversion in CI took 27 to 30 minutes of CPU time beside the other runs. Every open row is on the pending list with its reason.
 
 The batch constants come from the front end's VBE0 and dVBE at the typical corner, from -40 to 125 C in 5 C steps (`python3 -m lietherm.characterize`): alpha = 8.1625, A = 757.79 C and B = -278.64 C, with a worst fit residual of 0.035 C. They are not fitted on a mismatch batch yet.
 
@@ -51,7 +51,7 @@ Run a conversion on transistors at a temperature you choose (25 C by default). I
 
     make convert TEMP=25
 
-It runs a fine conversion, which takes about 45 minutes of one core: run 27 of the run-time design note took 2,755 s of CPU time at tt and 25 C on a loaded machine (16 s a clock) and read 24.938 C. `make convert SPEED=fast` runs a fast one, about 15 minutes (795 s of CPU time at tt and 25 C beside eight other simulations, in the section Tolerances of the run-time design note). The converter benches shorten the control's wait to 8 clocks through a parameter of the logic, since their supply is settled from the start. `signoff sim signoff/lietherm.toml convert_ramp --corner tt` runs a fast conversion on a 1 ms vdda ramp with the product's wait of 128 clocks.
+It runs a fine conversion, which takes about 20 minutes of one core: run 40 of the run-time design note took 1,250 s of CPU time at tt and 25 C beside six to ten other simulations (7.6 s a clock) and read 25.001 C. `make convert SPEED=fast` runs a fast one, in about 8 minutes (454 s of CPU time at tt and 25 C, run 38). The converter benches shorten the control's wait to 8 clocks through a parameter of the logic, since their supply is settled from the start. `signoff sim signoff/lietherm.toml convert_ramp --corner tt` runs a fast conversion on a 1 ms vdda ramp with the product's wait of 128 clocks.
 
 Run the tests:
 
@@ -81,22 +81,22 @@ speed is sampled on the clock edge that starts a conversion. done rises two cloc
 
 ## Bench CPU time
 
-The table gives the time of each bench in CI's `signoff run` on commit 208ecc2 (8 cores, one thread a run, nothing else on the machine), read from the first and last files of each run. The converter benches also print their own CPU time (cpu_s).
+The table gives the time of each bench in CI's `signoff run` on commit 60b5cc4, on 8 cores with one thread a run, read from the first and last files of each run. Two to three simulations of other work ran beside it for its first 30 minutes. The converter benches also print their own CPU time (cpu_s).
 
 | Bench | Runs | Wall time | CPU time |
 |---|---|---|---|
-| convert_fast | 9 | 8,909 s in all, 1,065 s the longest | 8,869 s in all (885 to 1,059 s a run) |
-| supply_current | 1 | 845 s: the conversion, then the logic-only run | 480 s for the conversion |
-| convert_fine | 7 | 60 s each, stopped at the time-out | |
-| ripple | 1 (two ngspice processes) | 60 s, stopped at the time-out | |
-| settling | 1 | 147 s | |
-| frontend_supply | 3 | 210 s in all, 80 s the longest | |
-| ptat_startup | 3 | 32 s in all | |
-| stability_int1 | 3 | 25 s in all | |
-| stability_int2 | 3 | 8 s in all | |
-| dem_step (signoff/review.toml) | 2 | 86 s for the check | |
+| convert_fine | 3 at tt, and 4 at slow and fast that fail at once (model_agreement) | 2,076 to 2,318 s | 5,141 s in all (1,623 to 1,825 s a run) |
+| ripple | 1 (two ngspice processes) | 2,393 s | 1,620 s clean, 1,934 s with ripple |
+| convert_fast | 9 | 5,891 s in all, 723 s the longest | 4,520 s in all (426 to 576 s a run) |
+| supply_current | 1 | 1,083 s: the conversion, then the logic-only run | 197 s for the conversion |
+| frontend_supply | 3 | 267 s in all, 101 s the longest | |
+| settling | 1 | 160 s | |
+| ptat_startup | 3 | 52 s in all | |
+| stability_int1 | 3 | 49 s in all | |
+| stability_int2 | 3 | 14 s in all | |
+| dem_step (signoff/review.toml) | 3 | 115 s for the check | |
 
-The spec check took 1,936 s of wall time, and all of .ci/run 34 minutes on 8 cores, with about 180 core-minutes of simulation, so a 2-core machine needs about 90 minutes. The converter runs are the cost: the architecture budgets 5 s a clock, and the fast conversions take 17 to 20 s a clock of CPU time at xtrtol 2 (design note on converter run time).
+The spec check took 2,393 s of wall time, and all of .ci/run 42 minutes on 8 cores, with about 250 core-minutes of simulation. The CPU time of a run here grows by up to 40 % when the machine is full (design note on converter run time), so a 2-core machine, with two runs at a time, needs somewhat less than half of that, near its 120 minutes. The fine conversions cost about 3,250 Newton iterations a clock against the architecture's budget of about 2,900 (5 s a clock on one core), and that point stays open on the pending list.
 
 ## Layout of the repository
 

@@ -164,6 +164,26 @@ At tt and fast and 125 C, every long step of the quiet stretch costs about twice
 | 25 C, largest step 100 ns | 31,008 | 6,603 |
 | 25 C, vntol 10 uV | 29,105 | 5,990 |
 
+With vntol 10 uV the fast conversions at tt and fast and 125 C took 3,450 and 3,518 Newton iterations a clock (runs 41 and 42) in place of 6,843 and 7,265, and gave the same codes, 12273 and 12376. The converter decks at a settled supply now run with it.
+
+## Fine conversions on the self-timed clock path
+
+All at tt, from `signoff sim build/lietherm_long.toml convert_fine --corner tt --at temp=T` (ripple for the ripple bench), at xtrtol 7, beside six to ten other simulations.
+
+| Run | Deck | Code | Reading (C) | Accepted a clock | Rejected a clock | Newton iterations a clock | CPU s | s a clock |
+|---|---|---|---|---|---|---|---|---|
+| 40 | 25 C | 487784 | 25.001 | 643 | 246 | 3,246 | 1,250 | 7.6 |
+| 43 | -40 C | 335248 | -40.056 | 658 | 253 | 3,357 | 1,390 | 8.1 |
+| 44 | 125 C, vntol 10 uV | 831807 | 125.065 | 619 | 237 | 3,673 | 1,479 | 8.6 |
+| 45 | ripple bench, clean conversion at 25 C | 487784 | 25.001 | 643 | | | 1,148 | |
+| 45 | ripple bench, with 100 mVpp ripple | 487743 | 24.986 | 767 | | | 2,556 | |
+| 46 | 25 C, vntol 10 uV | 487767 | 24.995 | 643 | 246 | 3,213 | 1,500 | 11.2 |
+| 47 | 125 C, vntol 1 uV | 831821 | 125.068 | 671 | 260 | 7,159 | 3,070 | 20.9 |
+
+With vntol 10 uV the fine readings moved by 0.006 C at 25 C (runs 40 and 46) and by 0.003 C at 125 C (runs 44 and 47), within the 0.05 C that a looser setting must hold, and the conversion at 125 C took half the Newton iterations. Runs 46 and 47 ran beside CI's run and eight or nine other simulations, which shows in their seconds a clock.
+
+conversion_fine's 1 C is met by hand at the three temperatures with errors of -0.056, 0.001 and 0.065 C, and the ripple bench's shift is -0.015 C against ripple_shift's 0.2 C. The ripple's 10 ns edges, four to five a clock and unrelated to the clock, cost the rippled conversion 19 % more accepted points and more than twice the CPU time of the clean one.
+
 ## What remains
 
-At xtrtol 2 a fine conversion costs about 1,620 accepted points and 16 s a clock (run 27), twice the budget's 800 points and three times its 5 s. Run 10 takes 16 % more points a clock than run 6, for the grid, the shorter step and phase_gen without its snap PMOS together, which were not measured apart; that is the price of runs that finish. A fine conversion therefore stays out of CI (conversion_fine, ripple_shift and model_agreement on the pending list), and the cut that remains is in the devices and switching events of the clock path (section Where the points go).
+At tt and 25 C a fine conversion costs 643 accepted points and 3,246 Newton iterations a clock at xtrtol 7 (run 40), against the budget's 800 points and about 2,900 iterations, and 7.6 s a clock on a loaded core, 21 minutes with its wait, against 5 s and 15 minutes. The points are now spent where the clock path switches, about 280 a half clock within 30 ns of the edge in a chain of about ten stages from the clock's level_up to the DEM shifters, and about 45 a half clock in the rest. Seconds a clock on an idle core were not measured on this machine, which never ran fewer than four other simulations during this work, so the run_time point stays on the pending list. The conversion rows are now judged in CI.

@@ -1,5 +1,7 @@
 # phase_gen: current-starved timers
 
+The self-timed phase_gen has replaced this clock path, because its timers set the cost of every converter run (design note on the self-timed clock path). The note is kept for its figures.
+
 phase_gen times each half clock from ptat_ref's PMOS bias vbp. Three ramps are charged by 0.5u/1u PMOS on vbp, about 1 uA (PTAT), into cap_cmim: ramp1 (50 fF) while clk is high, ramp2 (50 fF) while clk is low, each reset by the other half, and rampg (91 fF), reset by the strobe and charged from the strobe's end. Each ramp feeds a plain inverter, and the gates after it square the inverter's slow edge up. early1 and early2 fall once their half has run about 50 ns, wait falls about 100 ns after the strobe.
 
 | Output | Logic |
