@@ -184,6 +184,14 @@ With vntol 10 uV the fine readings moved by 0.006 C at 25 C (runs 40 and 46) and
 
 conversion_fine's 1 C is met by hand at the three temperatures with errors of -0.056, 0.001 and 0.065 C, and the ripple bench's shift is -0.015 C against ripple_shift's 0.2 C. The ripple's 10 ns edges, four to five a clock and unrelated to the clock, cost the rippled conversion 19 % more accepted points and more than twice the CPU time of the clean one.
 
+## Seconds a clock on this machine
+
+The machine's speed changed during this work. A reduced deck (the fast conversion at 25 C to 120 us, run by hand) took 71.8 s of analysis time at 05:05, beside about eight other simulations, and 110.2 s at 06:50, beside one, with the same 29,435 Newton iterations. `make convert TEMP=25`, started at 06:27 with nothing else on the machine and joined by up to five other simulations in its last 12 minutes, took 1,832 s of wall time and 1,824 s of CPU time for 3,213 Newton iterations a clock (10.5 s a clock, 3.3 ms an iteration), where run 40 had taken 2.3 ms an iteration an hour earlier. CI's three fine conversions took 1,623 to 1,825 s of CPU time each. Newton iterations a clock are therefore the figure that this note compares.
+
+## A faster chopper drive
+
+integrator1's chopper drive delays its output switches by two inverters of 2 um length, about 4 ns each, and phase_gen now waits for them. With 1 um devices the second instant came 1.9 ns earlier at tt (phase_gen_timing: gap 5.96 ns, second instant 14.9 ns), settling at slow was unchanged at 1.125 us, and the fast conversion at tt and 25 C gave the same code, 7200, with 595 accepted points and 2,939 Newton iterations a clock against 615 and 3,050 in CI's run of the same deck (3.6 % fewer). The gap at tt then stands close to the 5 ns that the architecture requires at the fast corner, and the change was not kept.
+
 ## What remains
 
-At tt and 25 C a fine conversion costs 643 accepted points and 3,246 Newton iterations a clock at xtrtol 7 (run 40), against the budget's 800 points and about 2,900 iterations, and 7.6 s a clock on a loaded core, 21 minutes with its wait, against 5 s and 15 minutes. The points are now spent where the clock path switches, about 280 a half clock within 30 ns of the edge in a chain of about ten stages from the clock's level_up to the DEM shifters, and about 45 a half clock in the rest. Seconds a clock on an idle core were not measured on this machine, which never ran fewer than four other simulations during this work, so the run_time point stays on the pending list. The conversion rows are now judged in CI.
+At tt and 25 C a fine conversion costs 643 accepted points and 3,246 Newton iterations a clock at xtrtol 7 (run 40), against the budget's 800 points and about 2,900 iterations, and 7.6 s a clock on a loaded core, 21 minutes with its wait, against 5 s and 15 minutes. The points are now spent where the clock path switches, about 280 a half clock within 30 ns of the edge in a chain of about ten stages from the clock's level_up to the DEM shifters, and about 45 a half clock in the rest. Seconds a clock on this machine ranged from 7.6 to 11.9 for the same deck (section Seconds a clock on this machine), so the run_time point stays on the pending list with the iteration count as its figure. The conversion rows are now judged in CI.
