@@ -51,7 +51,7 @@ Run a conversion on transistors at a temperature you choose (25 C by default). I
 
     make convert TEMP=25
 
-It runs a fine conversion, which took 31 minutes on this project's 8-core machine, started alone and joined by other simulations in its last 12 minutes (1,832 s of wall time, 1,824 s of CPU time, 10.5 s a clock, reading 24.995 C), and 27 minutes of CPU time in CI's run. The machine's speed varied by half during this work (design note on converter run time), so expect 20 to 30 minutes. The command passes when the conversion_fine row is met, because model_agreement stays unmeasured until the real-number model exists. `make convert SPEED=fast` runs a fast one, in about 8 to 10 minutes (426 s of CPU time at tt and 25 C in CI's run). The converter benches shorten the control's wait to 8 clocks through a parameter of the logic, since their supply is settled from the start. `signoff sim signoff/lietherm.toml convert_ramp --corner tt` runs a fast conversion on a 1 ms vdda ramp with the product's wait of 128 clocks.
+It runs a fine conversion, which took 31 minutes on this project's 8-core machine, started alone and joined by other simulations in its last 12 minutes (1,832 s of wall time, 1,824 s of CPU time, 10.5 s a clock, reading 24.995 C), and 27 minutes of CPU time in CI's run. The machine's speed varied by half during this work (design note on converter run time), so expect 20 to 30 minutes. The command passes when the conversion_fine row is met, because model_agreement stays unmeasured until the real-number model exists. `make convert SPEED=fast` runs a fast one, in about 10 minutes (648 s of wall time beside a run of CI, and 426 s of CPU time for the same conversion in CI's run). The converter benches shorten the control's wait to 8 clocks through a parameter of the logic, since their supply is settled from the start. `signoff sim signoff/lietherm.toml convert_ramp --corner tt` runs a fast conversion on a 1 ms vdda ramp with the product's wait of 128 clocks.
 
 Run the tests:
 

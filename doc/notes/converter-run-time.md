@@ -190,7 +190,7 @@ The machine's speed changed during this work. A reduced deck (the fast conversio
 
 ## A faster chopper drive
 
-integrator1's chopper drive delays its output switches by two inverters of 2 um length, about 4 ns each, and phase_gen now waits for them. With 1 um devices the second instant came 1.9 ns earlier at tt (phase_gen_timing: gap 5.96 ns, second instant 14.9 ns), settling at slow was unchanged at 1.125 us, and the fast conversion at tt and 25 C gave the same code, 7200, with 595 accepted points and 2,939 Newton iterations a clock against 615 and 3,050 in CI's run of the same deck (3.6 % fewer). The gap at tt then stands close to the 5 ns that the architecture requires at the fast corner, and the change was not kept.
+integrator1's chopper drive delays its output switches by two inverters of 2 um length, about 4 ns each, and phase_gen now waits for them. With 1 um devices the second instant came 1.9 ns earlier at tt (phase_gen_timing: gap 5.96 ns, second instant 14.9 ns), settling at slow was unchanged at 1.125 us, and the fast conversion at tt and 25 C gave the same code, 7200, with 595 accepted points and 2,939 Newton iterations a clock against 615 and 3,050 in CI's run of the same deck (3.6 % fewer). offset_chop at tt, however, gave a step ratio of 1.0142 against 1.0073 and a d-dependent offset error of -0.36 uV of dVBE against -0.022 uV, which points to the output switches moving before the input switches have let go, the fault of the design note on the chopper toggle. With that, and the gap at tt close to the 5 ns that the architecture requires at the fast corner, the change was not kept.
 
 ## What remains
 
