@@ -347,7 +347,8 @@ def convert(mode):
             report(f"code_{tag}", r["code"])
             report(f"reading_{tag}_c", readings[tag])
             report(f"cpu_{tag}_s", r["seconds"])
-            report(f"accepted_per_clock_{tag}", r["cost"]["accepted"])
+            for key, value in r["cost"].items():
+                report(f"{key}_per_clock_{tag}", value)
         report("shift_c", readings["ripple"] - readings["clean"])
         return
 
