@@ -18,9 +18,11 @@ lietherm is a temperature-to-digital converter hard macro for IHP SG13G2 microco
 
 The output arithmetic (trim and temp) is not built yet, so the macro has no trim or temp port. Until it is, you compute the reading from the code with the project's Python package, which applies the same formula:
 
-    mu = alpha S / (alpha S + k M^3),   temp = A mu + B
+    mu = alpha S / ((alpha + trim) S + k M^3),   temp = A mu + B
 
 with S the code, k = 5, M = 106 (fine) or 26 (fast), and the batch constants alpha, A and B in `lietherm/batch_constants.json`.
+
+trim is the per-die one-point trim. Measure the die once at 25 C and choose trim so that the reading equals the die temperature. trim = 0 gives the untrimmed reading, and the package's reading functions from a code, `mu_from_code` and `reading_from_code`, take it as their trim argument. trim corrects alpha, not the reading, because the spread of VBE is PTAT: subtracting a fixed offset from the reading instead leaves much of that spread at other temperatures.
 
 ## Results
 
@@ -38,6 +40,8 @@ Every figure below comes from the schematic netlists simulated on transistors. N
 | ripple_shift (shift_c) | within 0.2 C | -0.006 | | |
 | supply_current (total_ua) | at most 80 uA | 29.19 | | |
 | dem_step_shift (shift_uv, signoff/review.toml) | within 5 uV | -0.02 | 0.00 | -0.01 |
+
+conversion_fine's error_c is the untrimmed fine reading minus the die temperature. conversion_fast's error_c is the fast reading minus the reading given by the same run's front-end voltages, so it leaves out the spread of VBE over process. Untrimmed readings at the slow and fast corners are further off than it, and the one-point trim removes that spread.
 
 The fast conversions at tt gave codes 4949, 7200 and 12273 at -40, 25 and 125 C (Z = 0.2816, 0.4097 and 0.6983 against 0.2815, 0.4096 and 0.6983 from the same runs' front-end voltages). supply_current's 29.19 uA is 28.81 uA from vdda and 0.0004 uA into the shifters from vddd over ten conversion clocks, and 0.38 uA for the logic alone over six clocks of its own run on the synthesized netlist. A fine conversion in CI took 27 to 30 minutes of CPU time beside the other runs. Every open row is on the pending list with its reason.
 
